@@ -5,9 +5,15 @@ export PDK := ihp-sg13g2
 LEAVES := ota comp_n comp_p flash8 dac_unit clkgen bias
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlists clean
+STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+LIBERTY := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+RTL := rtl/dcmr.sv
 
-all: netlists
+.PHONY: all netlists logic test signoff clean
+
+all: netlists logic
+
+logic: build/cosim/dcmr_cosim.vvp build/logic/dcmr_cells.spice
 
 netlists: $(NETLISTS)
 
@@ -15,8 +21,27 @@ netlists: $(NETLISTS)
 # folder even with an empty HOME, and an in-memory undo when runs overlap.
 build/netlist/%.spice: cells/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(abspath $(@D)) -N $(@F) $<
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o $(abspath $(@D)) -N $(@F) $<
 	@test -s $@
+
+# LOGIC
+build/cosim/dcmr_cosim.vvp: $(RTL) benches/cosim/dcmr_cosim.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
+
+build/logic/dcmr_cells.json: $(RTL)
+	@mkdir -p $(@D)
+	yosys -q -l build/logic/synth.log -p "read_slang $(RTL); synth -top dcmr -flatten; dfflibmap -liberty $(LIBERTY); abc -liberty $(LIBERTY); opt_clean -purge; tee -o build/logic/cells.txt stat -liberty $(LIBERTY); write_json $@"
+
+build/logic/dcmr_cells.spice: build/logic/dcmr_cells.json scripts/cells_netlist.py
+	python3 -m scripts.cells_netlist $< $(STDCELL)/spice/sg13g2_stdcell.spice > $@
+
+# CHECKS
+test:
+	python3 -m pytest -q tests
+
+signoff: all
+	signoff run signoff/inuflashmod.toml
 
 clean:
 	rm -rf build

@@ -1,0 +1,33 @@
+Supply bench: whole modulator with the logic as the kit's transistors
+.include models.spice
+.include ../cells/integrator.spice
+.include ../cells/quantizer.spice
+.include ../cells/adc_core.spice
+.include ../build/logic/dcmr_cells.spice
+.param vdd=1.2 vddd=1.2 mode=1
+.include harness.spice
+
+* INPUT
+* The sine bench's tone keeps the logic and the DAC switching as in use.
+.param cycles=48
+Vinp inp_src 0 sin(0.6 0.1 {1/(128*period)} {trelease})
+Vinn inn_src 0 sin(0.6 -0.1 {1/(128*period)} {trelease})
+Rinp inp_src inp 100
+Rinn inn_src inn 100
+
+* LOGIC
+xlogic clk rst_n dp0 dp1 dp2 dp3 dp4 dp5 dp6 dp7 dn0 dn1 dn2 dn3 dn4 dn5 dn6 dn7
++ t0 t1 t2 t3 t4 t5 t6 t7 d0 d1 d2 d3 vddd vssd dcmr_cells
+
+.options method=gear reltol=1e-4
+.tran {period/200} {tfirst + cycles*period}
+
+* Mean over the last 32 whole cycles, after reset and start-up.
+.meas tran analog_ua avg par('-1e6*i(VDDA)') from={tfirst + (cycles - 32)*period} to={tfirst + cycles*period}
+.meas tran digital_ua avg par('-1e6*i(VDDD)') from={tfirst + (cycles - 32)*period} to={tfirst + cycles*period}
+.meas tran supply_ua param='analog_ua + digital_ua'
+
+.control
+save i(VDDA) i(VDDD)
+run
+.endc

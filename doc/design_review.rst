@@ -1,0 +1,127 @@
+Design review
+=============
+
+The plan was reviewed before design work by working concrete cases through it
+by hand and in a small numpy loop. Each fault below has its failing case, its
+severity, the fix taken and the test or run that covers it. The status column
+says whether that test exists in the project now or waits for a later part.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 22 8
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+     - status
+   * - R1
+     - slow_cold, input near VCM: a PMOS comparator at 0.575 V had 45 to 65 mV
+       of overdrive and a 20 to 30 ns decision, and the rows only test the end
+       taps
+     - serious
+     - PMOS input at 0.425 and 0.475 V, NMOS from 0.525 V up, so the weakest
+       comparator keeps about 155 mV of overdrive
+     - comp bench prints offset and decision time at every tap, and project
+       rows hold T1 (0.475 V) and T2 (0.525 V) to the limits of row (3)
+     - covered
+   * - R2
+     - OTA2's feedback factor rises from 0.30 (phase 2) to 0.77 (phase 1), so a
+       loop with 60 degrees in phase 2 has 18 to 39 degrees while the
+       comparators kick x2
+     - serious
+     - compensate OTA2 for the holding phase, or switch a dummy capacitor equal
+       to Cs2 onto its summing node in phase 1
+     - stab bench, worse of both phases for every OTA
+     - covered
+   * - R3
+     - 200 fF DAC units pass 72 dB in 98.8% of mismatch draws, about one chance
+       in 28 that one of three samples fails
+     - serious
+     - 300 fF units in int1 (0.050% per differential unit), OTA1 budget raised
+       to 400 uA; model tone near a seventh of the band
+     - model rows with three mismatch samples at every corner
+     - waits for the model
+   * - R4
+     - the CPU budget was low by about two, and 256 narrow sine cycles passed
+       sign-off's 30-minute bench limit
+     - serious
+     - one sine period in 128 cycles after 32, one DAC gate per bit shared by
+       both arrays, idd held to 48 cycles, ``minutes`` on long benches, CI held
+       to 240 CPU-min
+     - a timed 16-cycle run in each mode, recorded in doc/notes with the CI
+       wall time in the README
+     - covered
+   * - R5
+     - fast_hot: a latch moves about 0.3 ns after the strobe, about when the
+       logic's clock arrives, and one 6 ns input delay also served as the hold
+       arrival
+     - minor
+     - the registers clock on CLK, which leads the strobe by at least 1 ns
+       through clkgen, and the flow takes 0.1 ns as minimum input delay
+     - clkgen bench (``p1_delay_ns``), comp bench fastest decision, flow_hold
+     - clkgen and comp covered, flow waits
+   * - R6
+     - an XOR LFSR cleared by reset stays at zero, so the requantizer runs
+       without dither and the common-mode loss rises by 0.2 to 0.9 dB
+     - minor
+     - reset loads a non-zero seed (0xACE1)
+     - logic bench checks that the dither bit toggles after reset
+     - seed in RTL, bench waits
+   * - R7
+     - one cycle of misalignment in the sine row costs far more than an aligned
+       record, and the latency is more than the two cycles of STF
+     - minor
+     - align by the whole latency: STF, the DOUT register and the half cycle to
+       the sampling edge (three cycles from input sample to DOUT read in
+       mid-cycle)
+     - tests of the sine post script with a one-cycle slip either way, which
+       must fail
+     - covered
+   * - R8
+     - the settling benches stepped less than the loop does: Cs2 lands on x1
+       with the opposite code's charge (0.25 V) and a 100 mV common mode grows
+       the steps to 0.18 V on x1 and 0.54 V on x2
+     - minor
+     - phase-1 case with Cs2 precharged to the opposite code and x1 at 0.25 V,
+       both signs; the model characterises slewing up to 0.55 V and counts
+       flash overloads
+     - settle bench cases; the model's overload count
+     - settle covered, model waits
+   * - R9
+     - in the AC stability decks the summing and CMFB nodes see only
+       capacitors and open switches, so an output can sit at a rail
+     - minor
+     - DC paths open at AC, in the bench only, and a check that the operating
+       point's common modes are within 20 mV of VCM
+     - stab bench fails its run when that check fails
+     - covered
+   * - R10
+     - a trim search can print the edge of its range for a comparator that
+       never flips, and one such sample hides in the sigma
+     - minor
+     - the search brackets its threshold first and exits non-zero when it
+       cannot
+     - test case of a comparator that never flips
+     - covered
+   * - R11
+     - a 100 mV common mode costs 0.3 dB at -6 dBFS but up to 2.5 dB at
+       -3 dBFS, and row (7) names no amplitude
+     - minor
+     - row (7) is taken at the reference paper's -6 dBFS tone; the datasheet
+       plots the loss against amplitude
+     - model rows and the datasheet curve
+     - waits for the model
+   * - S1
+     - requantizer and DAC code: with an odd difference and acc = 0, the rising
+       CLK edge that ends phase 2 also moves acc, so the combinational DAC code
+       could drop a step before clkgen had opened phase 2, leaving an unshaped
+       charge error of about 10% of a step (roughly 55 dB SNDR)
+     - serious
+     - the DAC thermometer is registered on the falling CLK edge, just before
+       phase 2, and held until the next falling edge; acc and the LFSR stay on
+       the rising edge, and DOUT loads from the held code
+     - the sine and DC rows on transistors with the logic in the loop; the
+       logic bench will check that the DAC code only moves on falling edges
+     - fixed in RTL, logic bench waits
