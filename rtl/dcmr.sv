@@ -53,8 +53,8 @@ module dcmr (
             acc_neg <= 1'b0;
             lfsr <= LFSR_SEED;
         end else begin
-            acc_pos <= !acc_pos && !acc_neg && step == 2'sd1;
-            acc_neg <= !acc_pos && !acc_neg && step == -2'sd1;
+            acc_pos <= step == 2'sd0 ? acc_pos : !acc_pos && !acc_neg && step == 2'sd1;
+            acc_neg <= step == 2'sd0 ? acc_neg : !acc_pos && !acc_neg && step == -2'sd1;
             lfsr <= {lfsr[14:0], lfsr[15] ^ lfsr[13] ^ lfsr[12] ^ lfsr[10]};
         end
     end
