@@ -19,7 +19,7 @@ netlists: $(NETLISTS)
 
 # Each leaf cell netlists on its own, as a subcircuit. xschem wants a ~/.xschem
 # folder even with an empty HOME, and an in-memory undo when runs overlap.
-build/netlist/%.spice: cells/%.sch
+build/netlist/%.spice: cells/%.sch $(wildcard cells/*.sym)
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o $(abspath $(@D)) -N $(@F) $<
 	@test -s $@

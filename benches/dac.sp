@@ -35,8 +35,8 @@ xblo lo lo_in vddd 0 sg13g2_buf_4
 xilo lob lo_in vddd 0 sg13g2_inv_4
 
 * UNITS, TOP PLATES HELD AT VCM
-xlarge inp inn vcm vcm vrefp vrefn p1 p1b hi hib lo lob vdda 0 dac_unit cap_side=14u input_w=20u ref_w=10u
-xsmall inp inn vcm vcm vrefp vrefn p1 p1b hi hib lo lob vdda 0 dac_unit cap_side=5.72u input_w=3.4u ref_w=1.7u
+xlarge inp inn vcm vcm vrefp vrefn p1 p1b hi hib lo lob vdda 0 dac_unit cap_side=14u input_w=30u input_ng=3 ref_w=10u ref_ng=1
+xsmall inp inn vcm vcm vrefp vrefn p1 p1b hi hib lo lob vdda 0 dac_unit cap_side=5.72u input_w=6u input_ng=1 ref_w=1.7u ref_ng=1
 
 .save v(xlarge.botp) v(xlarge.botn) v(xsmall.botp) v(xsmall.botn)
 .tran 10p 320n 0 20p
@@ -45,8 +45,8 @@ xsmall inp inn vcm vcm vrefp vrefn p1 p1b hi hib lo lob vdda 0 dac_unit cap_side
 run
 * Each window starts at the controlling edge and ends 0.5 ns before it closes. Settling is the last time
 * that the plate is outside 0.1% of its own step around the value that it reaches at the window's end.
-let starts = ( 40n, 82n, 162n, 200n, 242n, 280n )
-let stops = ( 77.5n, 117.5n, 197.5n, 237.5n, 277.5n, 317.5n )
+compose starts values 40e-9 82e-9 162e-9 200e-9 242e-9 280e-9
+compose stops values 77.5e-9 117.5e-9 197.5e-9 237.5e-9 277.5e-9 317.5e-9
 let worst_large = 0
 let worst_small = 0
 let failed = 0

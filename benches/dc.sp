@@ -18,7 +18,7 @@ Rinn inn_src inn 100
 xlogic clk rst_n dp0 dp1 dp2 dp3 dp4 dp5 dp6 dp7 dn0 dn1 dn2 dn3 dn4 dn5 dn6 dn7
 + t0 t1 t2 t3 t4 t5 t6 t7 d0 d1 d2 d3 vddd vssd logic_cosim
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 noopiter
 .tran {period/200} {tfirst + cycles*period}
 
 .control

@@ -1,9 +1,9 @@
 v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {type=subcircuit
-format="@name @pinlist @cap_side=14u @input_w=20u @ref_w=10u @symname cap_side=@cap_side input_w=@input_w ref_w=@ref_w"
-template="name=x1 cap_side=14u input_w=20u ref_w=10u"
-extra="cap_side input_w ref_w"
+format="@name @pinlist @cap_side=14u @input_w=30u @input_ng=3 @ref_w=10u @ref_ng=1 @symname cap_side=@cap_side input_w=@input_w input_ng=@input_ng ref_w=@ref_w ref_ng=@ref_ng"
+template="name=x1 cap_side=14u input_w=30u input_ng=3 ref_w=10u ref_ng=1"
+extra="cap_side input_w input_ng ref_w ref_ng"
 }
 V {}
 S {}
@@ -56,4 +56,4 @@ L 4 120 60 100 60 {}
 T {VSSA} 95 54 0 1 0.15 0.15 {}
 T {@symname} -40 -40 0 0 0.2 0.2 {}
 T {@name} 105 -40 0 0 0.2 0.2 {}
-T {cap_side=@cap_side input_w=@input_w ref_w=@ref_w} -100 210 0 0 0.15 0.15 {}
+T {cap_side=@cap_side input_w=@input_w input_ng=@input_ng ref_w=@ref_w ref_ng=@ref_ng} -100 210 0 0 0.15 0.15 {}
