@@ -23,6 +23,10 @@ build/netlist/%.spice: cells/%.sch $(wildcard cells/*.sym)
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o $(abspath $(@D)) -N $(@F) $<
 	@test -s $@
+	@! grep -n 'IS MISSING' $@ || { rm -f $@; exit 1; }
+
+# flash8's netlist carries the comparators' definitions.
+build/netlist/flash8.spice: cells/comp_n.sch cells/comp_p.sch
 
 # LOGIC
 build/cosim/dcmr_cosim.vvp: $(RTL) benches/cosim/dcmr_cosim.sv

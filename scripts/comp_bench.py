@@ -1,0 +1,235 @@
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+TAPS = [0.425 + 0.05 * k for k in range(8)]
+CELLS = ["comp_p"] * 2 + ["comp_n"] * 6
+VREFP, VREFN = 0.80, 0.40
+PERIOD = {0: 325.5e-9, 1: 81.38e-9}
+
+BRACKET = 0.03      # first trials at -30 mV and +30 mV around the tap
+STEPS = 6           # bisection steps, 0.94 mV final bracket
+OVERDRIVE = 0.005
+STROBE_AT = 1e-9    # first strobe edge in every run
+TRIAL_NS = 8        # a trial reads Q this long after its strobe
+
+# Ladder as drawn in flash8. The bench joins two strings at every tap, as the quantizer does.
+LADDER_UNIT = "w=1e-6 l=3.6e-6"
+TAP_CAP = "w=12e-6 l=12e-6"
+SOURCE_OHMS = 200   # driver of each comparator input, an integrator output at high frequency
+
+STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+
+class BenchError(Exception):
+    pass
+
+
+# DECK
+
+def ladder_lines():
+    lines = []
+    for string in "ab":
+        nodes = ["refn"] + [f"tap{k}" for k in range(8)] + ["refp"]
+        for index, (low, high) in enumerate(zip(nodes, nodes[1:])):
+            units = 2 if index in (0, 8) else 1    # the end segments are R/2, two units in parallel
+            for unit in range(units):
+                lines.append(f"XR{string}{index}_{unit} {low} {high} vssa rppd {LADDER_UNIT} m=1 b=0")
+        for k in range(8):
+            lines.append(f"XC{string}{k} tap{k} vssa cap_cmim {TAP_CAP} m=1")
+    return lines
+
+
+def input_sources(k, period):
+    """A DC source that the search alters, and in series the -5, +5 and -5 mV of the timing strobes."""
+    low, high = f"{-OVERDRIVE}", f"{OVERDRIVE}"
+    points = [0, low]
+    for edge, level in ((STROBE_AT + 0.75 * period, high), (STROBE_AT + 1.75 * period, low)):
+        points += [edge, points[-1], edge + 1e-9, level]
+    text = " ".join(f"{point:.6g}" if isinstance(point, (int, float)) else point for point in points)
+    return [f"VD{k} level{k} vssa dc {TAPS[k]:.3f}", f"VW{k} drive{k} level{k} pwl({text})"]
+
+
+def deck(header, netlist, mode, stdcells):
+    period = PERIOD[mode]
+    high = period / 2 - 2e-9
+    lines = ["* comparator offset search and decision time",
+             f".include {header}", f".include {stdcells}", f".include {netlist}",
+             "VSSA vssa 0 0", "VDDA vdda 0 {vdd}", "VDDD vddd 0 {vddd}", "VBUF vbuf 0 {vddd}",
+             f"VREFP refp vssa {VREFP}", f"VREFN refn vssa {VREFN}",
+             f"VCLK clk vssa pulse(0 {{vddd}} {STROBE_AT - 0.3e-9:.6g} 0.1n 0.1n {high:.6g} {period:.6g})",
+             "XSTB stb clk vbuf vssa sg13g2_buf_4", "XWSTB stb vssa cparasitic C=20f"]
+    lines += ladder_lines()
+    for k in range(8):
+        lines += [*input_sources(k, period), f"RI{k} drive{k} in{k} {SOURCE_OHMS}",
+                  f"XD{k} in{k} tap{k} stb q{k} vdda vssa vddd vssa {CELLS[k]}"]
+    lines += [".options method=gear reltol=1e-4", ".control", control(period), ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def control(period):
+    """Eight bisections side by side in one run, then three strobes at the threshold -5, +5 and -5 mV."""
+    taps = range(8)
+    stop = STROBE_AT + TRIAL_NS * 1e-9
+    # Vectors made before the first analysis live in the const plot and outlast every destroy.
+    lines = [f"let lo{k} = {-BRACKET}" for k in taps] + [f"let hi{k} = {BRACKET}" for k in taps]
+    lines += [f"let {name}{k} = 0" for name in ("mid", "level", "dc", "q") for k in taps]
+    lines += ["let half = 0", "let step = 0", "op"]
+    lines += [f"let dc{k} = v(tap{k})" for k in taps]
+    lines += ["let half = v(vdda)/2", "echo half $&half", "destroy $curplot"]
+
+    # search, with the mismatch sample kept since nothing is parsed again
+    lines += [f"while step lt {STEPS + 2}", "if step eq 0"] + [f"let mid{k} = lo{k}" for k in taps]
+    lines += ["else", "if step eq 1"] + [f"let mid{k} = hi{k}" for k in taps]
+    lines += ["else"] + [f"let mid{k} = (lo{k} + hi{k})/2" for k in taps] + ["end", "end"]
+    # The timing source in series sits at -5 mV until after the first strobe, so the trials add it back.
+    lines += [f"let level{k} = {TAPS[k]:.3f} + {OVERDRIVE} + mid{k}" for k in taps]
+    lines += [f"alter vd{k} dc = $&level{k}" for k in taps]
+    lines += [f"tran {TRIAL_NS / 50:.3g}n {stop:.6g} 0 1n"]
+    for k in taps:
+        lines += [f"let q{k} = v(q{k})[length(v(q{k}))-1]", f"echo trial {k} $&mid{k} $&q{k}",
+                  "if step gt 1", f"if q{k} gt half", f"let hi{k} = mid{k}", "else", f"let lo{k} = mid{k}", "end", "end"]
+    lines += ["destroy $curplot", "let step = step + 1", "end"]
+    lines += [f"echo tap {k} $&dc{k}" for k in taps]
+
+    # decision time
+    lines += [f"let level{k} = {TAPS[k]:.3f} + (lo{k} + hi{k})/2" for k in taps]
+    lines += [f"alter vd{k} dc = $&level{k}" for k in taps]
+    end = STROBE_AT + 3 * period
+    lines += ["save v(stb) i(vdda) i(vddd) " + " ".join(f"v(q{k})" for k in taps), f"tran 0.5n {end:.6g} 0 2n"]
+    second, third = STROBE_AT + period, STROBE_AT + 2 * period
+    for k in taps:
+        lines += [f"meas tran rise{k} trig v(stb) val=$&half rise=2 targ v(q{k}) val=$&half rise=1 td={second - 0.5e-9:.6g}",
+                  f"meas tran fall{k} trig v(stb) val=$&half rise=3 targ v(q{k}) val=$&half fall=1 td={third - 0.5e-9:.6g}",
+                  f"echo tdec {k} $&rise{k} $&fall{k}"]
+    lines += [f"meas tran ianalog avg i(vdda) from={second:.6g} to={end:.6g}",
+              f"meas tran idigital avg i(vddd) from={second:.6g} to={end:.6g}",
+              "echo supply $&ianalog $&idigital"]
+    return "\n".join(lines)
+
+
+# READING THE LOG
+
+def records(text, kind, width):
+    """Lines 'kind k value...' of the log as {k: [values, ...]}."""
+    found = {}
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0] != kind:
+            continue
+        if len(words) != width + 2:
+            raise BenchError(f"garbled line: {line.strip()}")
+        try:
+            k, values = int(words[1]), [float(word) for word in words[2:]]
+        except ValueError:
+            raise BenchError(f"garbled line: {line.strip()}") from None
+        found.setdefault(k, []).append(values)
+    return found
+
+
+def threshold(trials, half):
+    """Input step at which Q turns from 0 to 1, from the (step, Q volts) trials of one comparator.
+
+    The first two trials are the bracket. A comparator that gives the same answer at both ends
+    has no threshold in the range, and must not report the range's edge as one."""
+    if len(trials) < 3:
+        raise BenchError(f"only {len(trials)} trials")
+    decided = []
+    for step, volts in trials:
+        if abs(volts - half) < half / 2:
+            raise BenchError(f"Q is {volts:.3f} V, undecided, at a step of {step * 1e3:.3f} mV")
+        decided.append((step, volts > half))
+    (low, low_q), (high, high_q) = decided[:2]
+    if low >= high or low_q or not high_q:
+        raise BenchError(f"the threshold is not bracketed: Q = {int(low_q)} at {low * 1e3:.1f} mV "
+                         f"and Q = {int(high_q)} at {high * 1e3:.1f} mV")
+    zeros = [step for step, q in decided if not q]
+    ones = [step for step, q in decided if q]
+    if max(zeros) >= min(ones):
+        raise BenchError("the decisions are not monotonic in the input step")
+    return (max(zeros) + min(ones)) / 2
+
+
+def figures(text):
+    """Offset and decision time of every tap, in mV and ns, from the log of one run."""
+    match = re.search(r"(?m)^half\s+(\S+)\s*$", text)
+    if not match:
+        raise BenchError("the log has no operating point")
+    half = float(match[1])
+    trials, taps = records(text, "trial", 2), records(text, "tap", 1)
+    result = {}
+    for k in range(8):
+        if k not in trials or k not in taps:
+            raise BenchError(f"the log has no search for tap {k}")
+        try:
+            threshold_volts = threshold([tuple(trial) for trial in trials[k]], half)
+        except BenchError as error:
+            raise BenchError(f"tap {k}: {error}") from None
+        result[f"offset_t{k}_mv"] = (threshold_volts + TAPS[k] - taps[k][0][0]) * 1e3
+
+    times = records(text, "tdec", 2)
+    for k in range(8):
+        if k not in times:
+            raise BenchError(f"the log has no decision time for tap {k}")
+        rise, fall = times[k][0]
+        if not (0 < rise < 50e-9 and 0 < fall < 50e-9):
+            raise BenchError(f"tap {k}: decision times {rise:.3g} s and {fall:.3g} s are out of range")
+        result[f"tdec_t{k}_ns"] = max(rise, fall) * 1e9
+    result["offset_low_mv"], result["offset_high_mv"] = result["offset_t0_mv"], result["offset_t7_mv"]
+    result["tdec_low_ns"], result["tdec_high_ns"] = result["tdec_t0_ns"], result["tdec_t7_ns"]
+
+    supply = re.search(r"(?m)^supply\s+(\S+)\s+(\S+)\s*$", text)
+    if not supply:
+        raise BenchError("the log has no supply current")
+    result["supply16_ua"] = -2e6 * (float(supply[1]) + float(supply[2]))
+    return result
+
+
+# RUN
+
+def simulate(path):
+    """The log of one ngspice run, and the first line that shows it failed, or None."""
+    log = path.with_suffix(".log")
+    with open(log, "w") as stream:
+        done = subprocess.run(["ngspice", "-b", str(path)], stdout=stream, stderr=subprocess.STDOUT, cwd=path.parent)
+    text = log.read_text(errors="replace")
+    trouble = re.search(r"(?mi)^.*(error|timestep too small|aborted|no such vector).*$", text)
+    if trouble:
+        return text, f"ngspice failed in {path}: {trouble[0].strip()}"
+    return text, f"ngspice exit code {done.returncode} in {path}" if done.returncode else None
+
+
+def main(arguments):
+    """Simulates in $SIGNOFF_DIR, or with --log FILE judges the log of an earlier run."""
+    try:
+        if arguments[:1] == ["--log"] and len(arguments) == 2:
+            text, trouble = Path(arguments[1]).read_text(errors="replace"), None
+        elif not arguments:
+            folder = Path(os.environ["SIGNOFF_DIR"])
+            header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+            mode = int(float(os.environ.get("SIGNOFF_MODE", "1")))
+            stdcells = Path(os.environ["PDK_ROOT"], STDCELLS)
+            path = folder / "comp.sp"
+            path.write_text(deck(header, netlist, mode, stdcells))
+            text, trouble = simulate(path)
+        else:
+            raise BenchError("usage: python3 -m scripts.comp_bench [--log FILE]")
+        # A comparator that never flips also fails its later measures, so the search is judged first.
+        try:
+            values = figures(text)
+        except BenchError as error:
+            raise BenchError(f"{error}; {trouble}" if trouble else error) from None
+        if trouble:
+            raise BenchError(trouble)
+    except (BenchError, KeyError, OSError, ValueError) as error:
+        print(f"comp bench: {error}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,160 @@
+import os
+from pathlib import Path
+
+import pytest
+
+from scripts import comp_bench
+from scripts.comp_bench import BenchError
+
+CASES = Path(__file__).parent / "cases"
+HALF = 0.6
+
+
+def search(threshold, stuck=None):
+    """The trials that the bench's bisection makes on an ideal comparator."""
+    low, high = -comp_bench.BRACKET, comp_bench.BRACKET
+    trials = []
+    for step in range(comp_bench.STEPS + 2):
+        middle = low if step == 0 else high if step == 1 else (low + high) / 2
+        decided = middle > threshold if stuck is None else stuck
+        trials.append((middle, 2 * HALF if decided else 1e-6))
+        if step > 1:
+            low, high = (low, middle) if decided else (middle, high)
+    return trials
+
+
+def log(thresholds, taps=None, times=None, stuck=None, supply=(-8e-6, -1e-6)):
+    taps = taps or comp_bench.TAPS
+    times = times or [(0.6e-9, 0.5e-9)] * 8
+    lines = [f"half {HALF}"]
+    for k in range(8):
+        for middle, volts in search(thresholds[k], stuck if k == 3 else None):
+            lines.append(f"trial {k} {middle:.8g} {volts:.6g}")
+    lines += [f"tap {k} {taps[k]:.6g}" for k in range(8)]
+    lines += [f"tdec {k} {rise:.6g} {fall:.6g}" for k, (rise, fall) in enumerate(times)]
+    lines.append(f"supply {supply[0]:.6g} {supply[1]:.6g}")
+    return "\n".join(lines) + "\n"
+
+
+THRESHOLDS = [0.0032, -0.0021, 0.0007, -0.0113, 0.0151, 0.0, -0.0004, 0.0249]
+
+
+def test_known_offsets():
+    found = comp_bench.figures(log(THRESHOLDS))
+    for k, threshold in enumerate(THRESHOLDS):
+        assert found[f"offset_t{k}_mv"] == pytest.approx(threshold * 1e3, abs=0.5)
+
+
+def test_end_taps_named_low_and_high():
+    found = comp_bench.figures(log(THRESHOLDS))
+    assert found["offset_low_mv"] == pytest.approx(3.2, abs=0.5)
+    assert found["offset_high_mv"] == pytest.approx(24.9, abs=0.5)
+
+
+def test_offset_is_taken_from_the_tap_node():
+    taps = list(comp_bench.TAPS)
+    taps[2] += 0.002
+    found = comp_bench.figures(log(THRESHOLDS, taps=taps))
+    assert found["offset_t2_mv"] == pytest.approx(0.7 - 2.0, abs=0.5)
+
+
+def test_negative_offset_keeps_its_sign():
+    found = comp_bench.figures(log([-0.008] * 8))
+    assert all(found[f"offset_t{k}_mv"] == pytest.approx(-8.0, abs=0.5) for k in range(8))
+
+
+@pytest.mark.parametrize("rise, fall", [(1.3e-9, 0.4e-9), (0.4e-9, 1.3e-9)])
+def test_decision_time_takes_the_slower_edge(rise, fall):
+    times = [(0.6e-9, 0.5e-9)] * 8
+    times[1] = (rise, fall)
+    found = comp_bench.figures(log(THRESHOLDS, times=times))
+    assert found["tdec_t1_ns"] == pytest.approx(1.3)
+    assert found["tdec_t2_ns"] == pytest.approx(0.6)
+
+
+def test_decision_time_of_end_taps():
+    times = [(0.6e-9, 0.5e-9)] * 8
+    times[0], times[7] = (2.0e-9, 0.1e-9), (0.2e-9, 0.9e-9)
+    found = comp_bench.figures(log(THRESHOLDS, times=times))
+    assert (found["tdec_low_ns"], found["tdec_high_ns"]) == pytest.approx((2.0, 0.9))
+
+
+def test_supply_of_sixteen_comparators():
+    found = comp_bench.figures(log(THRESHOLDS, supply=(-9e-6, -1e-6)))
+    assert found["supply16_ua"] == pytest.approx(20.0)
+
+
+@pytest.mark.parametrize("stuck", [False, True])
+def test_comparator_that_never_flips_fails(stuck):
+    with pytest.raises(BenchError, match="not bracketed"):
+        comp_bench.figures(log(THRESHOLDS, stuck=stuck))
+
+
+def test_threshold_outside_the_bracket_fails():
+    with pytest.raises(BenchError, match="not bracketed"):
+        comp_bench.figures(log([0.0] * 7 + [0.045]))
+
+
+def test_stand_in_log_of_a_stuck_comparator_fails(capsys):
+    assert comp_bench.main(["--log", str(CASES / "comp_never_flips.log")]) == 1
+    assert "offset" not in capsys.readouterr().out
+
+
+def test_undecided_latch_fails():
+    text = log(THRESHOLDS).replace(f"trial 4 {-comp_bench.BRACKET:.8g} 1e-06", f"trial 4 {-comp_bench.BRACKET:.8g} 0.55")
+    with pytest.raises(BenchError, match="undecided"):
+        comp_bench.figures(text)
+
+
+def test_decisions_out_of_order_fail():
+    trials = [(-0.03, 0.0), (0.03, 1.2), (0.0, 1.2), (-0.015, 0.0), (-0.0075, 1.2), (-0.01125, 1.2), (-0.0131, 0.0)]
+    trials[5] = (-0.005, 0.0)
+    with pytest.raises(BenchError, match="monotonic"):
+        comp_bench.threshold(trials, HALF)
+
+
+def test_missing_tap_fails():
+    text = "\n".join(line for line in log(THRESHOLDS).splitlines() if not line.startswith("tdec 5"))
+    with pytest.raises(BenchError, match="tap 5"):
+        comp_bench.figures(text)
+
+
+def test_garbled_line_fails():
+    text = log(THRESHOLDS).replace("tap 6 0.725", "tap 6 0.7x5")
+    with pytest.raises(BenchError, match="garbled"):
+        comp_bench.figures(text)
+
+
+def test_empty_log_fails():
+    with pytest.raises(BenchError):
+        comp_bench.figures("")
+
+
+def test_missing_log_fails():
+    assert comp_bench.main(["--log", str(CASES / "no_such.log")]) == 1
+
+
+def test_deck_places_pmos_input_at_the_two_lowest_taps():
+    text = comp_bench.deck("header.spice", "cells.spice", 1, "stdcells.spice")
+    cells = [line.split()[-1] for line in text.splitlines() if line.startswith("XD")]
+    assert cells == ["comp_p", "comp_p"] + ["comp_n"] * 6
+    assert "pulse(0 {vddd} 7e-10 0.1n 0.1n 3.869e-08 8.138e-08)" in text
+
+
+def test_simulated_stuck_comparator_fails(tmp_path, monkeypatch, capsys):
+    """Kit tie cells in place of the comparators, through the whole bench and ngspice."""
+    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/ngspice/models")
+    header = tmp_path / "header.spice"
+    header.write_text("".join(f".lib {root}/corner{name}.lib {section}\n" for name, section in
+                              (("MOSlv", "mos_tt"), ("RES", "res_typ"), ("CAP", "cap_typ")))
+                      + ".temp 27\n.param vdd=1.2 vddd=1.2\n")
+    for name, value in (("SIGNOFF_DIR", tmp_path), ("SIGNOFF_HEADER", header),
+                        ("SIGNOFF_NETLIST", CASES / "comp_stuck.spice"), ("SIGNOFF_MODE", "1")):
+        monkeypatch.setenv(name, str(value))
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    monkeypatch.setenv("PDK_ROOT", str(kit))
+    monkeypatch.setenv("PDK", "ihp-sg13g2")
+    start = (kit / "ihp-sg13g2/libs.tech/ngspice/.spiceinit").read_text()
+    (tmp_path / ".spiceinit").write_text(start + "set num_threads=1\n")
+    assert comp_bench.main([]) == 1
+    assert "not bracketed" in capsys.readouterr().err
