@@ -9,7 +9,7 @@ STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 LIBERTY := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 RTL := rtl/dcmr.sv
 
-.PHONY: all netlists logic test signoff clean
+.PHONY: all netlists logic test signoff sine-plot clean
 
 all: netlists logic
 
@@ -43,6 +43,12 @@ build/logic/dcmr_cells.spice: build/logic/dcmr_cells.json scripts/cells_netlist.
 # CHECKS
 test:
 	python3 -m pytest -q tests
+
+# The whole circuit at typical in the wide mode, with its plot.
+sine-plot: all
+	signoff sim signoff/inuflashmod.toml sine --corner typ --at mode=1 --out build/sine -j 1
+	python3 -m scripts.plot_sine $$(ls build/sine/spec/sine/*/sine.txt | head -n 1) build/sine/sine_typ_wide.png
+	@echo "plot: build/sine/sine_typ_wide.png"
 
 signoff: all
 	signoff run signoff/inuflashmod.toml

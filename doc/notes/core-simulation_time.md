@@ -1,0 +1,36 @@
+# core: simulation time of the whole circuit
+
+## Measured
+
+A 16-cycle run of benches/dc.sp at typical (vin = 0) was timed through `signoff sim` on the 8-core machine with four other ngspice runs beside it, one thread each.
+
+| mode | run | CPU | per cycle |
+|---|---|---|---|
+| wide, 12.288 MHz | 16 cycles after a quarter period | 223 s | 13.9 s |
+| narrow, 3.072 MHz | 16 cycles after a quarter period | 240 s | 15.0 s |
+
+The core holds 903 sg13_lv transistors (quantizer 376, int1 and int2 290, clkgen 116, DAC gates 112, bias 7, reset 2), 66 cap_cmim, 26 rppd and 30 wire-load capacitors. The synthesised logic of the idd bench adds 1758 transistors. These counts come from the netlists that signoff simulates.
+
+The plan expected about 4 s a cycle. The device count is close to its estimate, and the difference is in the time steps.
+
+- About 230 time points a cycle are accepted, and about 180 of them fall in the 4 ns after each clock edge, where the clock generator, 16 comparators, their latches, the DAC gates and the switches move one after another. Each gate-level edge needs 5 to 10 points.
+- Each accepted point takes about 5.5 Newton iterations, rejected points included, at 7.5 to 8 ms each.
+
+## Tolerances
+
+The first cut of the decks used reltol 1e-4 and a maximum step of T/200, which gave 55 s a cycle. Five-cycle runs from the same reset (wide, typ, vin = 0.3) set the options:
+
+| options | CPU, 5.25 cycles | first loop step after reset, x1 and x2 error against the ideal step |
+|---|---|---|
+| gear, reltol 1e-4, step T/200 | 473 s | -1.39 mV, -6.08 mV |
+| gear, reltol 1e-3, chgtol 1e-13, step T/50 | 72 s | -1.39 mV, -6.13 mV |
+| the same with trtol 20 | 73 s | -1.39 mV, -6.13 mV |
+| the same with KLU | 58 s | -1.39 mV, -6.13 mV |
+| gear, reltol 1e-3, chgtol 1e-12, step T/50 | 41 s | -0.86 mV, -3.16 mV |
+| gear, reltol 3e-3, chgtol 1e-13, step T/50 | 54 s | -0.85 mV, -2.83 mV |
+
+The whole-circuit decks use gear, reltol 1e-3, chgtol 1e-13, a step of T/50 and KLU, which reproduce the reltol 1e-4 run. Looser settings are faster but move the loop's integration steps by up to 3 mV. The errors in the table are the circuit's own (finite gain, settling and charge injection), and they agree between the first four rows.
+
+## Consequence for CI
+
+The locked rows need 5 sine runs of 164 cycles, 15 DC runs of 132 cycles and 2 supply runs of 48 cycles with the logic as transistors, about 2900 whole-circuit cycles. At 12 to 14 s a cycle that is 600 to 700 CPU-min, against the 240 CPU-min that the plan allowed. On this 8-core machine CI takes about 90 minutes. On 2 cores it cannot finish within CI's 120 minutes. This stays open in signoff/pending until the cost comes down.
