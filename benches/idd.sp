@@ -26,11 +26,8 @@ xlogic clk rst_n dp0 dp1 dp2 dp3 dp4 dp5 dp6 dp7 dn0 dn1 dn2 dn3 dn4 dn5 dn6 dn7
 .tran {period/50} {tfirst + cycles*period}
 
 * Mean over the last 32 whole cycles, after reset and start-up.
-.meas tran analog_ua avg par('-1e6*i(VDDA)') from={tfirst + (cycles - 32)*period} to={tfirst + cycles*period}
-.meas tran digital_ua avg par('-1e6*i(VDDD)') from={tfirst + (cycles - 32)*period} to={tfirst + cycles*period}
-.meas tran supply_ua param='analog_ua + digital_ua'
+.meas tran analog_a avg i(VDDA) from={tfirst + (cycles - 32)*period} to={tfirst + cycles*period}
+.meas tran digital_a avg i(VDDD) from={tfirst + (cycles - 32)*period} to={tfirst + cycles*period}
+.meas tran supply_ua param='-1e6*(analog_a + digital_a)'
 
-.control
-save i(VDDA) i(VDDD)
-run
-.endc
+.save i(VDDA) i(VDDD)

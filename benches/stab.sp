@@ -177,7 +177,8 @@ iin_x21 0 x21.x2n dc 0 ac 0
 + v(x11.x2n)=0.6 v(x11.xint2.xota.cmc)=0.33 v(x22.x2p)=0.6 v(x22.x2n)=0.6 v(x22.xint2.xota.cmc)=0.33
 + v(x21.x2p)=0.6 v(x21.x2n)=0.6 v(x21.xint2.xota.cmc)=0.33
 
-.options method=gear reltol=1e-4
+* The operating point at slow_cold needs more than the default 100 Newton steps.
+.options method=gear reltol=1e-4 itl1=400
 
 .control
 * OPERATING POINT

@@ -8,7 +8,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from scripts.sine_post import COUNT, DISCARD, LATENCY_CYCLES, sinc2  # noqa: E402
+from scripts.sine_post import COUNT, DISCARD, LATENCY_CYCLES, SINC_LENGTH, sinc2  # noqa: E402
 from scripts.waveform import FULL_SCALE, code_to_fs, codes, cycle_instants, read_table, sample  # noqa: E402
 
 
@@ -19,12 +19,12 @@ def main():
     output = code_to_fs(codes(table["time"], table["code"], instants))
     reference = sample(table["time"], table["vin"], instants - LATENCY_CYCLES * period) / FULL_SCALE
     cycle = np.arange(DISCARD, DISCARD + COUNT)
-    tail = 2 * (16 - 1)
+    centre = cycle[SINC_LENGTH - 1 : COUNT - SINC_LENGTH + 1]
 
     figure, axis = plt.subplots(figsize=(7, 3.5), dpi=100)
     axis.step(cycle, output, where="mid", lw=0.8, color="0.6", label="DOUT")
     axis.plot(cycle, reference, lw=1.2, label="input, aligned by the latency")
-    axis.plot(cycle[tail:], sinc2(output), lw=1.2, label="sinc2-16 of DOUT")
+    axis.plot(centre, sinc2(output), lw=1.2, label="sinc2-16 of DOUT")
     axis.set_xlabel("cycle after reset")
     axis.set_ylabel("FS")
     axis.set_ylim(-1.05, 1.05)
