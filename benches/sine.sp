@@ -21,8 +21,7 @@ xlogic clk rst_n dp0 dp1 dp2 dp3 dp4 dp5 dp6 dp7 dn0 dn1 dn2 dn3 dn4 dn5 dn6 dn7
 
 * Whole-circuit runs take reltol 1e-3 and chgtol 0.1 pC. On a 5-cycle run the
 * integrator steps matched a reltol 1e-4 run within 0.05 mV at a sixth of the CPU.
-* KLU cuts the factor time by three; it is kept out of the .noise bench, which it breaks.
-.options method=gear reltol=1e-3 chgtol=1e-13 noopiter klu
+.options method=gear reltol=1e-3 chgtol=1e-13 noopiter
 .tran {period/50} {tfirst + cycles*period}
 
 .control

@@ -29,8 +29,12 @@ The first cut of the decks used reltol 1e-4 and a maximum step of T/200, which g
 | gear, reltol 1e-3, chgtol 1e-12, step T/50 | 41 s | -0.86 mV, -3.16 mV |
 | gear, reltol 3e-3, chgtol 1e-13, step T/50 | 54 s | -0.85 mV, -2.83 mV |
 
-The whole-circuit decks use gear, reltol 1e-3, chgtol 1e-13, a step of T/50 and KLU, which reproduce the reltol 1e-4 run. Looser settings are faster but move the loop's integration steps by up to 3 mV. The errors in the table are the circuit's own (finite gain, settling and charge injection), and they agree between the first four rows.
+The whole-circuit decks use gear, reltol 1e-3, chgtol 1e-13 and a step of T/50, which reproduce the reltol 1e-4 run. Looser settings are faster but move the loop's integration steps by up to 3 mV. The errors in the table are the circuit's own (finite gain, settling and charge injection), and they agree between the first four rows.
 
 ## Consequence for CI
 
 The locked rows need 5 sine runs of 164 cycles, 15 DC runs of 132 cycles and 2 supply runs of 48 cycles with the logic as transistors, about 2900 whole-circuit cycles. At 12 to 14 s a cycle that is 600 to 700 CPU-min, against the 240 CPU-min that the plan allowed. On this 8-core machine CI takes about 90 minutes. On 2 cores it cannot finish within CI's 120 minutes. This stays open in signoff/pending until the cost comes down.
+
+## KLU
+
+KLU cut the factor time by three on the 5-cycle run, but the quantizer bench with the same options stopped at typical with "timestep too small" on a clkgen node, and ran without it. The decks therefore keep ngspice's default sparse solver.
