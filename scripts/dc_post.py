@@ -13,7 +13,7 @@ COUNT = 96
 
 def mean_error_pct(table):
     """|mean of COUNT codes after DISCARD - DC input| in % of FS."""
-    instants, _ = cycle_instants(table["time"], table["clk"], table["rst_n"], DISCARD, COUNT)
+    instants, _ = cycle_instants(table["time"], table["clk"], table["rst_n"], DISCARD, COUNT, table["code"])
     output = code_to_fs(codes(table["time"], table["code"], instants))
     inside = (table["time"] >= instants[0]) & (table["time"] <= instants[-1])
     level = np.trapezoid(table["vin"][inside], table["time"][inside]) / (table["time"][inside][-1] - table["time"][inside][0])

@@ -24,7 +24,7 @@ def sinc2(values):
 
 def track_error_pct(table, latency=LATENCY_CYCLES):
     """rms of sinc2(code) - sinc2(input) in % of FS, over COUNT cycles after DISCARD."""
-    instants, period = cycle_instants(table["time"], table["clk"], table["rst_n"], DISCARD, COUNT)
+    instants, period = cycle_instants(table["time"], table["clk"], table["rst_n"], DISCARD, COUNT, table["code"])
     output = code_to_fs(codes(table["time"], table["code"], instants))
     reference = sample(table["time"], table["vin"], instants - latency * period) / FULL_SCALE
     error = sinc2(output) - sinc2(reference)

@@ -59,12 +59,17 @@ def rising_edges(time, level):
     return time[index] + (middle - level[index]) * (time[index + 1] - time[index]) / (level[index + 1] - level[index])
 
 
-def cycle_instants(time, clock, reset_n, skip, count):
-    """The middle of each cycle from the first rising edge after reset, skip cycles on, count of them."""
+def cycle_instants(time, clock, reset_n, skip, count, code=None):
+    """The middle of each cycle from the first rising edge after reset, skip cycles on, count of them.
+
+    With code, the output must read the mid code while reset is held, which shows that the logic runs.
+    """
     edges = rising_edges(time, clock)
     released = rising_edges(time, reset_n)
     if released.size != 1:
         raise MeasureError(f"reset is released {released.size} times, not once")
+    if code is not None and abs(sample(time, code, [released[0] - 1e-9])[0] - MID_CODE) > 0.1:
+        raise MeasureError(f"the output does not read code {MID_CODE} during reset, so the logic is not running")
     edges = edges[edges > released[0]]
     if edges.size < skip + count + 1:
         raise MeasureError(f"the run has {edges.size} cycles after reset, and {skip + count + 1} are needed")

@@ -16,7 +16,7 @@ def alternating_codes(columns, low, high):
     """Codes low and high on alternate cycles, so the mean is known exactly."""
     start = loop_signals.RESET_CYCLES * loop_signals.PERIOD
     cycle = np.floor((columns["time"] - start) / loop_signals.PERIOD).astype(int)
-    columns["code"] = np.where(cycle % 2 == 0, float(low), float(high))
+    columns["code"] = np.where(cycle < 0, 4.0, np.where(cycle % 2 == 0, float(low), float(high)))
     return columns
 
 
@@ -63,3 +63,10 @@ def test_reset_never_released_fails():
 def test_missing_file_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert dc_post.main() == 1
+
+
+def test_logic_not_running_fails():
+    columns = loop_signals.table(steady(0.0), CYCLES)
+    columns["code"] = np.zeros_like(columns["code"])
+    with pytest.raises(MeasureError):
+        dc_post.mean_error_pct(columns)
