@@ -40,7 +40,7 @@ XCINN inn 0 cap_cmim w=18e-6 l=18e-6 m=1
 
 xq inp inn refp refn stb dp0 dp1 dp2 dp3 dp4 dp5 dp6 dp7 dn0 dn1 dn2 dn3 dn4 dn5 dn6 dn7 vdda 0 vddd 0 quantizer
 
-* The tolerances of the whole-circuit decks, see doc/notes/core-simulation_time.md.
+* reltol 1e-3 and chgtol 0.1 pC, as checked in doc/notes/core-simulation_time.md.
 .options method=gear reltol=1e-3 chgtol=1e-13 noopiter
 .tran 0.5n {start + 7*per} 0 2n
 

@@ -172,13 +172,28 @@ vpn_x21 x21.xint2.xota.outnd x21.x2n dc 0 ac 0
 iip_x21 0 x21.x2p dc 0 ac 0
 iin_x21 0 x21.x2n dc 0 ac 0
 
+* Each comparator latch starts reset, so that the solver need not pick a side.
 .nodeset v(x12.x1p)=0.6 v(x12.x1n)=0.6 v(x12.xint1.xota.cmc)=0.33 v(x12.x2p)=0.6 v(x12.x2n)=0.6
 + v(x12.xint2.xota.cmc)=0.33 v(x11.x1p)=0.6 v(x11.x1n)=0.6 v(x11.xint1.xota.cmc)=0.33 v(x11.x2p)=0.6
 + v(x11.x2n)=0.6 v(x11.xint2.xota.cmc)=0.33 v(x22.x2p)=0.6 v(x22.x2n)=0.6 v(x22.xint2.xota.cmc)=0.33
-+ v(x21.x2p)=0.6 v(x21.x2n)=0.6 v(x21.xint2.xota.cmc)=0.33
++ v(x22.dp0)=0 v(x22.dp1)=0 v(x22.dp2)=0 v(x22.dp3)=0 v(x22.dp4)=0
++ v(x22.dp5)=0 v(x22.dp6)=0 v(x22.dp7)=0 v(x22.xquant.xp.x0.qb)=1 v(x22.xquant.xp.x1.qb)=1
++ v(x22.xquant.xp.x2.qb)=1 v(x22.xquant.xp.x3.qb)=1 v(x22.xquant.xp.x4.qb)=1 v(x22.xquant.xp.x5.qb)=1 v(x22.xquant.xp.x6.qb)=1
++ v(x22.xquant.xp.x7.qb)=1 v(x22.dn0)=0 v(x22.dn1)=0 v(x22.dn2)=0 v(x22.dn3)=0
++ v(x22.dn4)=0 v(x22.dn5)=0 v(x22.dn6)=0 v(x22.dn7)=0 v(x22.xquant.xn.x0.qb)=1
++ v(x22.xquant.xn.x1.qb)=1 v(x22.xquant.xn.x2.qb)=1 v(x22.xquant.xn.x3.qb)=1 v(x22.xquant.xn.x4.qb)=1 v(x22.xquant.xn.x5.qb)=1
++ v(x22.xquant.xn.x6.qb)=1 v(x22.xquant.xn.x7.qb)=1 v(x21.x2p)=0.6 v(x21.x2n)=0.6 v(x21.xint2.xota.cmc)=0.33
++ v(x21.dp0)=0 v(x21.dp1)=0 v(x21.dp2)=0 v(x21.dp3)=0 v(x21.dp4)=0
++ v(x21.dp5)=0 v(x21.dp6)=0 v(x21.dp7)=0 v(x21.xquant.xp.x0.qb)=1 v(x21.xquant.xp.x1.qb)=1
++ v(x21.xquant.xp.x2.qb)=1 v(x21.xquant.xp.x3.qb)=1 v(x21.xquant.xp.x4.qb)=1 v(x21.xquant.xp.x5.qb)=1 v(x21.xquant.xp.x6.qb)=1
++ v(x21.xquant.xp.x7.qb)=1 v(x21.dn0)=0 v(x21.dn1)=0 v(x21.dn2)=0 v(x21.dn3)=0
++ v(x21.dn4)=0 v(x21.dn5)=0 v(x21.dn6)=0 v(x21.dn7)=0 v(x21.xquant.xn.x0.qb)=1
++ v(x21.xquant.xn.x1.qb)=1 v(x21.xquant.xn.x2.qb)=1 v(x21.xquant.xn.x3.qb)=1 v(x21.xquant.xn.x4.qb)=1 v(x21.xquant.xn.x5.qb)=1
++ v(x21.xquant.xn.x6.qb)=1 v(x21.xquant.xn.x7.qb)=1
 
-* The operating point at slow_cold needs more than the default 100 Newton steps.
-.options method=gear reltol=1e-4 itl1=400
+* The operating point needs its first Newton pass from the nodesets above. Without it
+* gmin stepping fails at slow_cold in the wide mode, so noopiter is switched off here.
+.options method=gear reltol=1e-4 noopiter=0
 
 .control
 * OPERATING POINT

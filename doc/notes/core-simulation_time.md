@@ -29,11 +29,18 @@ The first cut of the decks used reltol 1e-4 and a maximum step of T/200, which g
 | gear, reltol 1e-3, chgtol 1e-12, step T/50 | 41 s | -0.86 mV, -3.16 mV |
 | gear, reltol 3e-3, chgtol 1e-13, step T/50 | 54 s | -0.85 mV, -2.83 mV |
 
-The whole-circuit decks use gear, reltol 1e-3, chgtol 1e-13 and a step of T/50, which reproduce the reltol 1e-4 run. Looser settings are faster but move the loop's integration steps by up to 3 mV. The errors in the table are the circuit's own (finite gain, settling and charge injection), and they agree between the first four rows.
+The errors in the table are the circuit's own (finite gain, settling and charge injection). Gear with reltol 1e-3 and chgtol 0.1 pC reproduces the reltol 1e-4 run. With chgtol 1 pC the first step after reset moves by up to 3 mV, so we ran the sine row whole with both settings (typ, wide, 164 cycles):
+
+| chgtol | track_err_pct | CPU |
+|---|---|---|
+| 0.1 pC | 0.1246 | 38 min |
+| 1 pC, KLU | 0.1215 | 15 min |
+
+The row's figure does not move, so the whole-circuit decks (sine, dc, idd) use gear, reltol 1e-3, chgtol 1 pC and a step of T/50. The quantizer bench, whose common-mode row sits at its limit, keeps chgtol 0.1 pC.
 
 ## Consequence for CI
 
-The locked rows need 5 sine runs of 164 cycles, 15 DC runs of 132 cycles and 2 supply runs of 48 cycles with the logic as transistors, about 2900 whole-circuit cycles. At 12 to 14 s a cycle that is 600 to 700 CPU-min, against the 240 CPU-min that the plan allowed. On this 8-core machine CI takes about 90 minutes. On 2 cores it cannot finish within CI's 120 minutes. This stays open in signoff/pending until the cost comes down.
+The locked rows need 5 sine runs of 164 cycles, 15 DC runs of 132 cycles and 2 supply runs of 48 cycles with the logic as transistors, about 3000 cycle-equivalents of the whole circuit. At 6 to 7 s a cycle that is 300 to 350 CPU-min, and the block benches add about 120 CPU-min (the comparator offsets alone take 248 runs). That is well over the 240 CPU-min that the plan allowed, so CI cannot finish within its 120 minutes on a 2-core machine. The wall time on this 8-core machine is recorded in the README.
 
 ## KLU
 
