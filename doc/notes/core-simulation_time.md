@@ -36,7 +36,18 @@ The errors in the table are the circuit's own (finite gain, settling and charge 
 | 0.1 pC | 0.1246 | 38 min |
 | 1 pC, KLU | 0.1215 | 15 min |
 
-The row's figure does not move, so the whole-circuit decks (sine, dc, idd) use gear, reltol 1e-3, chgtol 1 pC and a step of T/50. The quantizer bench, whose common-mode row sits at its limit, keeps chgtol 0.1 pC.
+The row's figure does not move. But in the first whole sign-off run, chgtol 1 pC stopped three of the whole-circuit runs with "timestep too small" (sine narrow at typ after 1.2 cycles, sine wide at slow_cold after 27 cycles, DC at slow_cold and -0.5 FS after 70 cycles). Each stop was rerun from the same deck up to its failing cycle:
+
+| options | narrow typ, 4 cycles | slow_cold wide, 30 cycles |
+|---|---|---|
+| chgtol 1 pC | stops | stops |
+| chgtol 1 pC, itl4 40 | stops | not run |
+| chgtol 0.1 pC | runs | not run |
+| chgtol 0.3 pC | runs | runs |
+| chgtol 1 pC, abstol 10 pA | runs | runs |
+| chgtol 0.3 pC, abstol 10 pA | not run | runs |
+
+The whole-circuit decks (sine, dc, idd) use gear, reltol 1e-3, chgtol 0.3 pC, abstol 10 pA and a step of T/50. The quantizer bench, whose common-mode row sits at its limit, keeps chgtol 0.1 pC.
 
 ## Consequence for CI
 
