@@ -67,4 +67,10 @@ on the pending list.
 
 ## Simulation cost
 
-SIMULATION_COST
+A whole-circuit cycle costs 55 s of CPU at reltol 1e-4, 13.9 s (wide) and
+15.0 s (narrow) at reltol 1e-3 and chgtol 0.1 pC, and PER_CYCLE at the
+tolerances that the decks now use, from 16-cycle runs at typical
+(doc/notes/core-simulation_time.md). The
+core holds 903 transistors. The locked rows need about 3000 cycles of the
+whole circuit, so CI needs far more than the 240 CPU-min that the plan
+allowed. CI_WALL_TIME

@@ -2,7 +2,7 @@
 
 ## Measured
 
-A 16-cycle run of benches/dc.sp at typical (vin = 0) was timed through `signoff sim` on the 8-core machine with four other ngspice runs beside it, one thread each.
+A 16-cycle run of benches/dc.sp at typical (vin = 0, gear, reltol 1e-3, chgtol 0.1 pC, step T/50) was timed through `signoff sim` on the 8-core machine with four other ngspice runs beside it, one thread each.
 
 | mode | run | CPU | per cycle |
 |---|---|---|---|
