@@ -47,7 +47,9 @@ The row's figure does not move. But in the first whole sign-off run, chgtol 1 pC
 | chgtol 1 pC, abstol 10 pA | runs | runs |
 | chgtol 0.3 pC, abstol 10 pA | not run | runs |
 
-The whole-circuit decks (sine, dc, idd) use gear, reltol 1e-3, chgtol 0.3 pC, abstol 10 pA and a step of T/50. The quantizer bench, whose common-mode row sits at its limit, keeps chgtol 0.1 pC.
+A 16-cycle narrow run at typical with chgtol 0.3 pC and abstol 10 pA then stopped the same way after 15 cycles. Every stop so far fell within a few hundred picoseconds after a rising CLK edge, when the strobe fires and the DAC and sampling plates float in the non-overlap gap. From the same deck, gmin 10 pS (default 1 pS) alone and a 1 Tohm shunt on every node (rshunt) alone each ran all 16 cycles. Both are far below the circuit's own conductances (6 pA at 0.6 V).
+
+The whole-circuit decks (sine, dc, idd) use gear, reltol 1e-3, chgtol 0.3 pC, abstol 10 pA, gmin 10 pS, rshunt 1 Tohm and a step of T/50. The quantizer bench, whose common-mode row sits at its limit, keeps chgtol 0.1 pC.
 
 ## Consequence for CI
 
