@@ -102,8 +102,12 @@ project's own rows for clkgen, bias and the DAC unit are in
 | comp_tdec_t1 | <= 5 ns | 3.136 ns | slow_cold mode=1 | schematic |
 | comp_tdec_t2 | <= 5 ns | 1.361 ns | slow_hot mode=1 | schematic |
 
-The rows that are not met, and the parts of the specification that are not
-built yet, are listed in `signoff/pending`, which CI prints.
+Eight runs of that sign-off stopped with "timestep too small" a few hundred
+picoseconds after a clock edge (the narrow DC runs at typical, two quantizer
+runs and both supply runs), so their rows have no figure yet
+(doc/notes/core-convergence_stops.md). These rows, the rows that are not met,
+and the parts of the specification that are not built yet are listed in
+`signoff/pending`, which CI prints.
 
 ## Use
 
