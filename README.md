@@ -112,7 +112,9 @@ and the parts of the specification that are not built yet are listed in
 ## Use
 
 On a fresh machine of this kind (the EDA tools and the PDK come with the
-image), from the project's root:
+image), from the project's root. `.ci/run` installs the Python packages into
+build/venv; the two make targets want them on the path, from that folder or
+from `pip install -r requirements.txt`.
 
 ```
 bash .ci/run                       # install, build, test, sign off (the CI job)
