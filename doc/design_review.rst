@@ -52,7 +52,8 @@ says whether that test exists in the project now or waits for a later part.
        to 240 CPU-min
      - a timed 16-cycle run in each mode, recorded in doc/notes with the CI
        wall time in the README
-     - covered
+     - measured; a cycle costs 7 to 15 s, not 4 s, and CI needs about
+       450 CPU-min, so the budget stays open
    * - R5
      - fast_hot: a latch moves about 0.3 ns after the strobe, about when the
        logic's clock arrives, and one 6 ns input delay also served as the hold
