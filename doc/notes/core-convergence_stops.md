@@ -26,4 +26,12 @@ Each was rerun from the failing deck up to the failing cycle.
 | trap integration | not run | runs | stops |
 | chgtol 0.1 pC | runs 16 cycles | stops | stops |
 
-The stops move from node to node with the options and sit in clkgen's delay cells, the reset inverters and the references, all on fast edges of kit cells. No setting has cleared all of them, so the rows stay open in signoff/pending. The next steps are to slow the edges of the bench clock and of the kit-cell nets that have no load (an estimated wire load on each), and to try a maximum step a little below the gate delays only around the clock edges.
+After the sign-off run, three more settings were tried on the decks that stopped, without changing the committed benches:
+
+| change | quant typ -0.5 | idd wide typ, 8 cycles | dc narrow typ vin 0 |
+|---|---|---|---|
+| gear of order 1 (maxord 1) | runs | stops | not finished |
+| itl3 20, itl4 100, trtol 1 | runs | runs | stops at 34.5866 us, the same instant as before |
+| maximum step 0.1 ns | runs | not run | not run |
+
+The narrow DC run stops at exactly the same instant (cycle 106) whatever the analog options, with no node named. That points at the mixed-mode events at that clock edge (the bridges and d_cosim around the logic) rather than at the transistors, and it is where the next attempt starts: bridge delays that keep the logic's events off the clock source's own breakpoints, and a clock period that is a whole number of Icarus time units. The other stops move from node to node with the options and sit in clkgen's delay cells, the reset inverters and the references, all on fast edges of kit cells. No setting has cleared all of them, so the rows stay open in signoff/pending.
