@@ -8,16 +8,13 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from scripts.sine_post import COUNT, DISCARD, LATENCY_CYCLES, SINC_LENGTH, sinc2  # noqa: E402
-from scripts.waveform import FULL_SCALE, code_to_fs, codes, cycle_instants, read_table, sample  # noqa: E402
+from scripts.sine_post import COUNT, DISCARD, SINC_LENGTH, aligned, sinc2  # noqa: E402
+from scripts.waveform import read_table  # noqa: E402
 
 
 def main():
     source, target = sys.argv[1:3]
-    table = read_table(source, ["clk", "rst_n", "code", "vin"])
-    instants, period = cycle_instants(table["time"], table["clk"], table["rst_n"], DISCARD, COUNT)
-    output = code_to_fs(codes(table["time"], table["code"], instants))
-    reference = sample(table["time"], table["vin"], instants - LATENCY_CYCLES * period) / FULL_SCALE
+    output, reference = aligned(read_table(source, ["clk", "rst_n", "code", "vin"]))
     cycle = np.arange(DISCARD, DISCARD + COUNT)
     centre = cycle[SINC_LENGTH - 1 : COUNT - SINC_LENGTH + 1]
 

@@ -22,11 +22,17 @@ def sinc2(values):
     return np.convolve(np.convolve(values, box, "valid"), box, "valid")
 
 
-def track_error_pct(table, latency=LATENCY_CYCLES):
-    """rms of sinc2(code) - sinc2(input) in % of FS, over COUNT cycles after DISCARD."""
+def aligned(table, latency=LATENCY_CYCLES):
+    """Output code and the input it answers, both in FS, one value a cycle over COUNT cycles after DISCARD."""
     instants, period = cycle_instants(table["time"], table["clk"], table["rst_n"], DISCARD, COUNT, table["code"])
     output = code_to_fs(codes(table["time"], table["code"], instants))
     reference = sample(table["time"], table["vin"], instants - latency * period) / FULL_SCALE
+    return output, reference
+
+
+def track_error_pct(table, latency=LATENCY_CYCLES):
+    """rms of sinc2(code) - sinc2(input) in % of FS, over COUNT cycles after DISCARD."""
+    output, reference = aligned(table, latency)
     error = sinc2(output) - sinc2(reference)
     return 100 * float(np.sqrt(np.mean(error**2)))
 
