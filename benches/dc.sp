@@ -18,12 +18,6 @@ Rinn inn_src inn 100
 xlogic clk rst_n dp0 dp1 dp2 dp3 dp4 dp5 dp6 dp7 dn0 dn1 dn2 dn3 dn4 dn5 dn6 dn7
 + t0 t1 t2 t3 t4 t5 t6 t7 d0 d1 d2 d3 vddd vssd logic_cosim
 
-* Whole-circuit runs take reltol 1e-3 and chgtol 0.3 pC, at about a seventh of the
-* CPU of reltol 1e-4. Without gmin 10 pS and a 1 Tohm shunt on every node, runs
-* stopped with "timestep too small" just after a rising clock edge.
-.options method=gear reltol=1e-3 chgtol=3e-13 abstol=1e-11 gmin=1e-11 rshunt=1e12 noopiter
-.tran {period/50} {tfirst + cycles*period}
-
 .control
 save v(clk) v(rst_n) v(d0) v(d1) v(d2) v(d3) v(inp_src) v(inn_src) v(vddd)
 run

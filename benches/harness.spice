@@ -7,6 +7,13 @@
 * Reset is released in the low half of a cycle, so the next rising edge starts cycle 0.
 .param trelease={tfirst + 1.75*period}
 
+* ANALYSIS
+* Whole-circuit runs take reltol 1e-3 and chgtol 0.3 pC, at about a seventh of the
+* CPU of reltol 1e-4. Without gmin 10 pS and a 1 Tohm shunt on every node, runs
+* stopped with "timestep too small" just after a rising clock edge.
+.options method=gear reltol=1e-3 chgtol=3e-13 abstol=1e-11 gmin=1e-11 rshunt=1e12 noopiter
+.tran {period/50} {tfirst + cycles*period}
+
 * SUPPLIES
 VDDA vdda 0 {vdd}
 VSSA vssa 0 0
