@@ -31,13 +31,23 @@ xp_sumn TOPN P2AB SUMP VDDA sg13_lv_pmos w=96u l=0.13u ng=8 m=1
 
 * AMPLIFIER AND FEEDBACK
 * Cf = 16 units of the DAC's 14u capacitor, 4.8 pF, so a1 = 1/2 tracks the array
-xota SUMP SUMN OUTP OUTN VCM IBIAS P1 P1B P2 P2B VDDA VSSA ota width_scale=1 miller_side=28u
+xota SUMP SUMN OUTP OUTN VCM IBIAS P1 P1B P2 P2B RST RSTB VDDA VSSA ota width_scale=1 miller_side=28u
 xcfp SUMN OUTP cap_cmim w=14u l=14u m=16
 xcfn SUMP OUTN cap_cmim w=14u l=14u m=16
+
+* RESET
+* Reset shorts each feedback capacitor and also ties each summing node to VCM, so
+* the OTA cannot hold its inputs and outputs near VSSA, a second stable state of the
+* short alone. The ties are four times the shorts, so they win against a latched
+* output. RST and RSTB from one gate pair drive both, so they open together.
 xn_rstp SUMN RST OUTP VSSA sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 xp_rstp SUMN RSTB OUTP VDDA sg13_lv_pmos w=8u l=0.13u ng=1 m=1
 xn_rstn SUMP RST OUTN VSSA sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 xp_rstn SUMP RSTB OUTN VDDA sg13_lv_pmos w=8u l=0.13u ng=1 m=1
+xn_tiep SUMP RST VCM VSSA sg13_lv_nmos w=8u l=0.13u ng=1 m=1
+xp_tiep SUMP RSTB VCM VDDA sg13_lv_pmos w=32u l=0.13u ng=4 m=1
+xn_tien SUMN RST VCM VSSA sg13_lv_nmos w=8u l=0.13u ng=1 m=1
+xp_tien SUMN RSTB VCM VDDA sg13_lv_pmos w=32u l=0.13u ng=4 m=1
 
 * WIRE LOADS
 xw_topp TOPP VSSA cparasitic C=20f $ top-plate bus along eight 300 fF units, about 200 um
@@ -76,7 +86,7 @@ xp_sumn TOPN P2AB SUMP VDDA sg13_lv_pmos w=24u l=0.13u ng=2 m=1
 
 * AMPLIFIER AND FEEDBACK
 * Cf = 4 units of 50 fF, so a2 = 2
-xota SUMP SUMN OUTP OUTN VCM IBIAS P1 P1B P2 P2B VDDA VSSA ota width_scale=0.5 miller_side=14u
+xota SUMP SUMN OUTP OUTN VCM IBIAS P1 P1B P2 P2B RST RSTB VDDA VSSA ota width_scale=0.5 miller_side=14u
 xcfp SUMN OUTP cap_cmim w=5.72u l=5.72u m=4
 xcfn SUMP OUTN cap_cmim w=5.72u l=5.72u m=4
 * A dummy equal to Cs2 joins each summing node in phase 1 and is cleared to VCM in
@@ -92,10 +102,17 @@ xn_dvcmp DUMP P2 VCM VSSA sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 xp_dvcmp DUMP P2B VCM VDDA sg13_lv_pmos w=4u l=0.13u ng=1 m=1
 xn_dvcmn DUMN P2 VCM VSSA sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 xp_dvcmn DUMN P2B VCM VDDA sg13_lv_pmos w=4u l=0.13u ng=1 m=1
+
+* RESET
+* As in int1, ties four times the shorts
 xn_rstp SUMN RST OUTP VSSA sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 xp_rstp SUMN RSTB OUTP VDDA sg13_lv_pmos w=4u l=0.13u ng=1 m=1
 xn_rstn SUMP RST OUTN VSSA sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 xp_rstn SUMP RSTB OUTN VDDA sg13_lv_pmos w=4u l=0.13u ng=1 m=1
+xn_tiep SUMP RST VCM VSSA sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+xp_tiep SUMP RSTB VCM VDDA sg13_lv_pmos w=16u l=0.13u ng=2 m=1
+xn_tien SUMN RST VCM VSSA sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+xp_tien SUMN RSTB VCM VDDA sg13_lv_pmos w=16u l=0.13u ng=2 m=1
 
 * WIRE LOADS
 xw_topp TOPP VSSA cparasitic C=8f $ eight 50 fF units

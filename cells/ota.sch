@@ -14,6 +14,8 @@ C {ipin.sym} -400 180 0 0 {name=p7 lab=P1}
 C {ipin.sym} -400 210 0 0 {name=p8 lab=P1B}
 C {ipin.sym} -400 240 0 0 {name=p9 lab=P2}
 C {ipin.sym} -400 270 0 0 {name=p10 lab=P2B}
+C {ipin.sym} -400 360 0 0 {name=p13 lab=RST}
+C {ipin.sym} -400 390 0 0 {name=p14 lab=RSTB}
 C {iopin.sym} -400 300 0 0 {name=p11 lab=VDDA}
 C {iopin.sym} -400 330 0 0 {name=p12 lab=VSSA}
 T {BIAS} 0 -560 0 0 0.25 0.25 {}
@@ -237,3 +239,15 @@ C {lab_pin.sym} 1000 720 0 0 {name=l154 sig_type=std_logic lab=P2B}
 C {lab_pin.sym} 1040 690 0 1 {name=l155 sig_type=std_logic lab=CMC}
 C {lab_pin.sym} 1040 720 0 1 {name=l156 sig_type=std_logic lab=VDDA}
 T {refresh capacitors hold VCM - VR in phase 1 and join the sense capacitors in phase 2} -20 780 0 0 0.25 0.25 {}
+T {RESET} 0 860 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 940 0 0 {name=MN9 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 910 0 1 {name=l157 sig_type=std_logic lab=CMC}
+C {lab_pin.sym} -20 940 0 0 {name=l158 sig_type=std_logic lab=RST}
+C {lab_pin.sym} 20 970 0 1 {name=l159 sig_type=std_logic lab=VR}
+C {lab_pin.sym} 20 940 0 1 {name=l160 sig_type=std_logic lab=VSSA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 120 940 0 0 {name=MP9 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 140 970 0 1 {name=l161 sig_type=std_logic lab=CMC}
+C {lab_pin.sym} 100 940 0 0 {name=l162 sig_type=std_logic lab=RSTB}
+C {lab_pin.sym} 140 910 0 1 {name=l163 sig_type=std_logic lab=VR}
+C {lab_pin.sym} 140 940 0 1 {name=l164 sig_type=std_logic lab=VDDA}
+T {reset holds CMC at the replica's VR, the value it settles to, so the common mode starts settled; the refresh alone takes about twenty cycles after a supply ramp} -20 1000 0 0 0.25 0.25 {}

@@ -42,6 +42,12 @@ T {P2} -95 154 0 0 0.15 0.15 {}
 B 5 -122.5 177.5 -117.5 182.5 {name=P2B dir=in}
 L 4 -120 180 -100 180 {}
 T {P2B} -95 174 0 0 0.15 0.15 {}
+B 5 -122.5 197.5 -117.5 202.5 {name=RST dir=in}
+L 4 -120 200 -100 200 {}
+T {RST} -95 194 0 0 0.15 0.15 {}
+B 5 -122.5 217.5 -117.5 222.5 {name=RSTB dir=in}
+L 4 -120 220 -100 220 {}
+T {RSTB} -95 214 0 0 0.15 0.15 {}
 B 5 117.5 197.5 122.5 202.5 {name=VDDA dir=inout}
 L 4 120 200 100 200 {}
 T {VDDA} 95 194 0 1 0.15 0.15 {}
