@@ -4,15 +4,17 @@
 .param period={mode > 0.5 ? 1/12.288e6 : 1/3.072e6}
 .param edge=0.3n
 .param tfirst={period/4}
-* Reset is released in the low half of a cycle, so the next rising edge starts cycle 0.
-.param trelease={tfirst + 1.75*period}
+* Reset is released early in phase 1, while int1 only samples, so the loop starts
+* from a settled state. The next rising edge starts cycle 0.
+.param trelease={tfirst + 1.3*period}
 
 * ANALYSIS
 * Whole-circuit runs take reltol 1e-3 and chgtol 0.3 pC, at about a seventh of the
-* CPU of reltol 1e-4. Without gmin 10 pS and a 1 Tohm shunt on every node, runs
-* stopped with "timestep too small" just after a rising clock edge.
+* CPU of reltol 1e-4, and a maximum step of a 25th of the period. Without gmin 10 pS
+* and a 1 Tohm shunt on every node, runs stopped with "timestep too small" just after
+* a rising clock edge.
 .options method=gear reltol=1e-3 chgtol=3e-13 abstol=1e-11 gmin=1e-11 rshunt=1e12 noopiter
-.tran {period/50} {tfirst + cycles*period}
+.tran {period/50} {tfirst + cycles*period} 0 {period/25}
 
 * SUPPLIES
 VDDA vdda 0 {vdd}
@@ -39,6 +41,13 @@ Vreset reset_src 0 pwl(0 0 {trelease} 0 {trelease + edge} {vddd})
 Rreset reset_src rst_n 50
 Vmode mode_src 0 {mode*vddd}
 Rmode mode_src mode 1k
+
+* LATCH STATES
+* Each flash output comes from an SR latch that holds either state until the first
+* strobe writes it. Without these the operating point puts every latch at its
+* metastable midpoint, which resolves at random in the first cycle.
+.ic v(dp0)=0 v(dp1)=0 v(dp2)=0 v(dp3)=0 v(dp4)=0 v(dp5)=0 v(dp6)=0 v(dp7)=0
++ v(dn0)=0 v(dn1)=0 v(dn2)=0 v(dn3)=0 v(dn4)=0 v(dn5)=0 v(dn6)=0 v(dn7)=0
 
 * CORE
 xcore inp inn vrefp vrefn vcm iref mode clk rst_n
