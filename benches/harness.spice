@@ -13,7 +13,7 @@
 * CPU of reltol 1e-4, and a maximum step of a 25th of the period. Without gmin 10 pS
 * and a 1 Tohm shunt on every node, runs stopped with "timestep too small" just after
 * a rising clock edge.
-.options method=gear reltol=1e-3 chgtol=3e-13 abstol=1e-11 gmin=1e-11 rshunt=1e12 noopiter
+.options acct method=gear reltol=1e-3 chgtol=3e-13 abstol=1e-11 gmin=1e-11 rshunt=1e12 noopiter
 .tran {period/50} {tfirst + cycles*period} 0 {period/25}
 
 * SUPPLIES
@@ -33,6 +33,14 @@ Vcm vcm_src 0 0.6
 Rcm vcm_src vcm 10
 Vbench vbench 0 {vdd}
 Iref vbench iref 5u
+
+* STROBE WINDOW
+* A source on its own node marks the 1 to 5 ns after each rising CLK edge with
+* breakpoints every 0.25 ns. ngspice shortens its step at each breakpoint, so the
+* strobe and the regeneration of the 16 comparators are never taken in one long
+* step. A long step there failed Newton and ended the run with "timestep too small".
+Vguide guide 0 pwl(0 0 {tfirst} 0 {tfirst + 1n} 0 {tfirst + 1.25n} 1 {tfirst + 1.5n} 0 {tfirst + 1.75n} 1 {tfirst + 2n} 0 {tfirst + 2.25n} 1 {tfirst + 2.5n} 0 {tfirst + 2.75n} 1 {tfirst + 3n} 0 {tfirst + 3.25n} 1 {tfirst + 3.5n} 0 {tfirst + 3.75n} 1 {tfirst + 4n} 0 {tfirst + 4.25n} 1 {tfirst + 4.5n} 0 {tfirst + 4.75n} 1 {tfirst + 5n} 0 {tfirst + period} 0) r={tfirst}
+Rguide guide 0 1k
 
 * CLOCK, RESET, MODE
 Vclk clk_src 0 pulse(0 {vddd} {tfirst} {edge} {edge} {period/2 - edge} {period})

@@ -14,7 +14,7 @@ Start-up bench: loop filter from zero supplies, reset released 1 us after the ra
 .param trelease={tfirst + (before + 0.75)*period}
 .param tlast={trelease - 0.75*period}
 
-.options method=gear reltol=1e-3 chgtol=3e-13 abstol=1e-11 gmin=1e-11 rshunt=1e12 noopiter
+.options acct method=gear reltol=1e-3 chgtol=3e-13 abstol=1e-11 gmin=1e-11 rshunt=1e12 noopiter
 .tran {period/50} {trelease + 5*period}
 
 * SUPPLIES AND REFERENCES, RAMPED FROM ZERO
@@ -68,6 +68,7 @@ Vrelease release_value 0 {trelease}
 .control
 save v(period_value) v(release_value) v(vcm) v(xloop.x1p) v(xloop.x1n) v(x2p) v(x2n)
 run
+rusage all
 let period = v(period_value)[0]
 let trelease = v(release_value)[0]
 let x1_diff = v(xloop.x1p) - v(xloop.x1n)
