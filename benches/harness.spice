@@ -35,12 +35,18 @@ Vbench vbench 0 {vdd}
 Iref vbench iref 5u
 
 * STROBE WINDOW
-* A source on its own node marks the 1 to 5 ns after each rising CLK edge with
+* Sources on their own nodes mark the 1 to 4.75 ns after each rising CLK edge with
 * breakpoints every 0.25 ns. ngspice shortens its step at each breakpoint, so the
 * strobe and the regeneration of the 16 comparators are never taken in one long
 * step. A long step there failed Newton and ended the run with "timestep too small".
-Vguide guide 0 pwl(0 0 {tfirst} 0 {tfirst + 1n} 0 {tfirst + 1.25n} 1 {tfirst + 1.5n} 0 {tfirst + 1.75n} 1 {tfirst + 2n} 0 {tfirst + 2.25n} 1 {tfirst + 2.5n} 0 {tfirst + 2.75n} 1 {tfirst + 3n} 0 {tfirst + 3.25n} 1 {tfirst + 3.5n} 0 {tfirst + 3.75n} 1 {tfirst + 4n} 0 {tfirst + 4.25n} 1 {tfirst + 4.5n} 0 {tfirst + 4.75n} 1 {tfirst + 5n} 0 {tfirst + period} 0) r={tfirst}
-Rguide guide 0 1k
+Vguide0 guide0 0 pulse(0 1 {tfirst + 1n} 0.25n 0.25n 0.25n {period})
+Rguide0 guide0 0 1k
+Vguide1 guide1 0 pulse(0 1 {tfirst + 2n} 0.25n 0.25n 0.25n {period})
+Rguide1 guide1 0 1k
+Vguide2 guide2 0 pulse(0 1 {tfirst + 3n} 0.25n 0.25n 0.25n {period})
+Rguide2 guide2 0 1k
+Vguide3 guide3 0 pulse(0 1 {tfirst + 4n} 0.25n 0.25n 0.25n {period})
+Rguide3 guide3 0 1k
 
 * CLOCK, RESET, MODE
 Vclk clk_src 0 pulse(0 {vddd} {tfirst} {edge} {edge} {period/2 - edge} {period})
