@@ -11,7 +11,16 @@ RTL := rtl/dcmr.sv
 
 .PHONY: all netlists logic test signoff sine-plot clean
 
+# The Python packages live in build/venv, which every target that runs a script puts first on the path.
+VENV := build/venv
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+
 all: netlists logic
+
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
+	@touch $@
 
 logic: build/cosim/dcmr_cosim.vvp build/logic/dcmr_cells.spice
 
@@ -41,16 +50,16 @@ build/logic/dcmr_cells.spice: build/logic/dcmr_cells.json scripts/cells_netlist.
 	python3 -m scripts.cells_netlist $< $(STDCELL)/spice/sg13g2_stdcell.spice > $@
 
 # CHECKS
-test:
+test: $(VENV)/installed
 	python3 -m pytest -q tests
 
 # The whole circuit at typical in the wide mode, with its plot.
-sine-plot: all
+sine-plot: all $(VENV)/installed
 	signoff sim signoff/inuflashmod.toml sine --corner typ --at mode=1 --out build/sine -j 1
 	python3 -m scripts.plot_sine $$(ls build/sine/spec/sine/*/sine.txt | head -n 1) build/sine/sine_typ_wide.png
 	@echo "plot: build/sine/sine_typ_wide.png"
 
-signoff: all
+signoff: all $(VENV)/installed
 	signoff run signoff/inuflashmod.toml
 
 clean:
