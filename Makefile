@@ -9,9 +9,9 @@ STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 LIBERTY := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 RTL := rtl/dcmr.sv
 
-.PHONY: all netlists logic test signoff sine-plot clean
+.PHONY: all netlists logic layout layout-plot test signoff sine-plot clean
 
-all: netlists logic
+all: netlists logic layout
 
 logic: build/cosim/dcmr_cosim.vvp build/logic/dcmr_cells.spice
 
@@ -39,6 +39,24 @@ build/logic/dcmr_cells.json: $(RTL)
 
 build/logic/dcmr_cells.spice: build/logic/dcmr_cells.json scripts/cells_netlist.py
 	python3 -m scripts.cells_netlist $< $(STDCELL)/spice/sg13g2_stdcell.spice > $@
+
+# LAYOUT
+# Magic draws flash8 from the kit's generators and cells, sized from the netlist; KLayout then
+# adds the rppd layers that Magic's IHP output leaves out.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/flash8.gds
+
+build/layout/flash8.gds: layout/flash8.tcl layout/rppd.py build/netlist/flash8.spice
+	@mkdir -p $(@D)
+	@rm -f $@
+	FLASH8_NETLIST=build/netlist/flash8.spice FLASH8_GDS=$@ magic -dnull -noconsole -rcfile $(MAGICRC) layout/flash8.tcl < /dev/null > $(@D)/magic.log 2>&1
+	@! grep -i -B2 -A2 'error' $(@D)/magic.log || { rm -f $@; exit 1; }
+	@test -s $@
+	klayout -zz -r layout/rppd.py -rd gds=$@
+
+layout-plot: build/layout/flash8.gds
+	klayout -zz -r layout/plot.py -rd gds=$< -rd png=doc/flash8_layout.png
 
 # CHECKS
 test:

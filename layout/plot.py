@@ -1,0 +1,12 @@
+# The layout as a PNG for the documents.
+# Run as: klayout -zz -r layout/plot.py -rd gds=build/layout/flash8.gds -rd png=doc/flash8_layout.png
+import os
+
+import pya
+
+view = pya.LayoutView()
+view.load_layout(gds, 0)  # noqa: F821, set by -rd
+view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"))
+view.max_hier()
+view.zoom_fit()
+view.save_image(png, 1400, 900)  # noqa: F821
