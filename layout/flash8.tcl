@@ -783,8 +783,9 @@ lassign [bounds $cap_shapes] cx1 cy1 cx2 cy2
 
 set ladder_nets [list VREFN]
 foreach segment $segments {lappend ladder_nets [lindex $segment 1]}
-set ladder_y [expr {-$ry1}]
-set channel_top [expr {$ry2 - $ry1 + 0.8 + [llength $ladder_nets] * $pitch}]
+set tap_nets [lrange $ladder_nets 1 end-1]
+set ladder_y [expr {1.0 - $ry1}]
+set channel_top [expr {$ladder_y + $ry2 + 0.8 + [llength $tap_nets] * $pitch}]
 set island_y [expr {$channel_top + 1.6}]
 set cap_y [expr {$island_y + 1.2 - $cy1}]
 set rail_low [expr {$cap_y + $cy2 - 0.1}]
@@ -901,12 +902,13 @@ foreach box $pads {
 set unit_x [lsort -real $unit_x]
 if {[llength $unit_x] != $units} {error "the ladder drew [llength $unit_x] units, not $units"}
 
-# Each net rises on Metal4 from one of its pads to its channel track. A riser keeps 0.55 um
+# Each tap rises on Metal4 from one of its pads to its channel track. A riser keeps 0.55 um
 # from a capacitor's spine wherever both run at one height, so the ladder's shift along the
-# row and each net's pad are chosen together.
+# row and each net's pad are chosen together. The references drop from their pads to the
+# bottom edge on wide Metal4, since the string's 50 uA flows through them.
 set track_of [dict create]
 set y [expr {$channel_top - 0.3}]
-foreach net $ladder_nets {
+foreach net $tap_nets {
     dict set track_of $net $y
     set y [expr {$y - $pitch}]
 }
@@ -924,8 +926,10 @@ for {set step 0} {$step < 30 && $risers eq ""} {incr step} {
         foreach place [dict get $ends $net] {
             set x [expr {$width / 2.0 + $shift + [lindex $place 0]}]
             set clear [expr {[lsearch -exact [dict values $chosen] $x] < 0}]
-            dict for {tap spine} $tap_columns {
-                if {$tap ne $net && abs($x - $spine) < 0.55 && [dict get $track_of $net] > [dict get $track_of $tap] - 0.55} {set clear 0}
+            if {[dict exists $track_of $net]} {
+                dict for {tap spine} $tap_columns {
+                    if {$tap ne $net && abs($x - $spine) < 0.55 && [dict get $track_of $net] > [dict get $track_of $tap] - 0.55} {set clear 0}
+                }
             }
             if {$clear} {dict set chosen $net $x; break}
         }
@@ -942,27 +946,25 @@ foreach net $ladder_nets {
     set xs [lsort -real [lmap place $places {expr {$ladder_x + [lindex $place 0]}}]]
     hwire m2 [lindex $xs 0] [lindex $xs end] $y 0.3
     set x [dict get $risers $net]
-    set track_y [dict get $track_of $net]
     vias $x $y 2 4
-    vwire m4 $x $y $track_y $line
-    if {$net eq "VREFN"} {
-        set target 0
-    } elseif {$net eq "VREFP"} {
-        set target $width
-    } else {
-        set target [dict get $tap_columns $net]
-        vwire m4 $target $track_y [expr {$island_y - 0.8}] $line
-        vias $target $track_y 3 4
+    if {![dict exists $track_of $net]} {
+        vwire m4 $x 0 $y 0.8
+        port_label $net m4 $x 0.3
+        continue
     }
+    set track_y [dict get $track_of $net]
+    set target [dict get $tap_columns $net]
+    vwire m4 $x $y $track_y $line
+    vwire m4 $target $track_y [expr {$island_y - 0.8}] $line
+    vias $target $track_y 3 4
     vias $x $track_y 3 4
     hwire m3 [expr {min($x, $target) - 0.15}] [expr {max($x, $target) + 0.15}] $track_y $line
-    port_label $net m3 [expr {$net eq "VREFP" ? $width - 0.3 : ($net eq "VREFN" ? 0.3 : $x)}] $track_y
+    port_label $net m3 $x $track_y
 }
 
 # dummy units and the guard ring to VSSA, and the ring up to the capacitors' plates
 set ring [lindex [lsort -real -index 3 [contacts $resistor_shapes {psubdiffcont}]] end]
 set ring_y [expr {$ladder_y + ([lindex $ring 1] + [lindex $ring 3]) / 2.0}]
-set ring_bottom [expr {$ladder_y + $ry1 + ($ry2 - [lindex $ring 3])}]
 foreach n [list 0 [expr {$units - 1}]] {
     set x [expr {$ladder_x + [lindex $unit_x $n]}]
     rect m1 [expr {$x - 0.15}] [expr {$ladder_y + $pad_high}] [expr {$x + 0.15}] $ring_y
