@@ -317,8 +317,10 @@ proc pair_row {first second index} {
     return [row_item pair$index $model [expr {$w / $ng}] $l [expr {2 * $half}] $columns $gates]
 }
 
-# Elements of one comparator from the bottom up, {tap NET} or {row ITEMS}. In a dummy
-# column every terminal goes to its device's bulk.
+# Elements of one comparator from the bottom up, {tap NET} or {row ITEMS}. The input pair's
+# rows have a dummy finger at each end. A dummy column at an end of the flash holds only the
+# input pair's rows, every terminal tied to the bulk, since each device it holds is simulated
+# with the core.
 proc comparator_rows {circuit dummy} {
     foreach name {XM0 XM1 XM2 XM3 XM4 XM5 XM6 XM7 XM8 XM9 XM10} {
         set device($name) [transistor $circuit $name]
@@ -329,17 +331,21 @@ proc comparator_rows {circuit dummy} {
     }
     set pair_rail [lindex $device(XM1) 3]
     set other_rail [lindex $device(XM5) 3]
-    return [list \
+    set rows [list \
         [list tap $pair_rail] \
         [list row [list [plain_device tail $device(XM0) 0]]] \
         [list row [list [dummy_device dl0 $device(XM1)] [pair_row $device(XM1) $device(XM2) 0] [dummy_device dr0 $device(XM1)]]] \
         [list row [list [dummy_device dl1 $device(XM1)] [pair_row $device(XM1) $device(XM2) 1] [dummy_device dr1 $device(XM1)]]] \
-        [list row [list [dummy_device dl2 $device(XM3)] [plain_device m3 $device(XM3) 0] [plain_device m4 $device(XM4) 1] [dummy_device dr2 $device(XM3)]]] \
+        [list row [list [plain_device m3 $device(XM3) 0] [plain_device m4 $device(XM4) 1]]] \
         [list tap $pair_rail] \
         [list tap $other_rail] \
-        [list row [list [dummy_device dl3 $device(XM5)] [plain_device m5 $device(XM5) 0] [plain_device m6 $device(XM6) 1] [dummy_device dr3 $device(XM5)]]] \
+        [list row [list [plain_device m5 $device(XM5) 0] [plain_device m6 $device(XM6) 1]]] \
         [list row [list [plain_device m9 $device(XM9) 0] [plain_device m7 $device(XM7) 0] [plain_device m8 $device(XM8) 1] [plain_device m10 $device(XM10) 1]]] \
         [list tap $other_rail]]
+    if {$dummy} {
+        foreach index {1 4 7 8} {lset rows $index {row {}}}
+    }
+    return $rows
 }
 
 proc is_pmos {model} {return [string match *pmos* $model]}
@@ -364,7 +370,7 @@ proc element_tracks {rows} {
     foreach entry $rows {
         lassign $entry kind content
         set gates {}; set inside {}; set below {}
-        if {$kind eq "tap"} {
+        if {$kind eq "tap" || [llength $content] == 0} {
             set size {-0.15 0.15}
         } else {
             set top -1e9; set bottom 1e9; set nets {}
@@ -476,11 +482,12 @@ proc comparator {column x0 y0 circuit dummy rename stdcell_y} {
     set spans [dict create]
 
     # wells: the PMOS group of rows sits in one n-well, from tap to tap
+    set models [comparator_rows $circuit 0]
     foreach group {{0 5} {6 9}} {
         lassign $group first last
         set pmos 0
         for {set index $first} {$index <= $last} {incr index} {
-            lassign [lindex $rows $index] kind content
+            lassign [lindex $models $index] kind content
             if {$kind eq "row"} {set pmos [is_pmos [dict get [lindex $content 0] model]]}
         }
         for {set index $first} {$index <= $last} {incr index} {set well($index) $pmos}
@@ -500,6 +507,7 @@ proc comparator {column x0 y0 circuit dummy rename stdcell_y} {
             reach spans $content $row_y
             continue
         }
+        if {[llength $content] == 0} continue
 
         # devices, centred in the column
         set width [expr {$device_gap * ([llength $content] - 1)}]

@@ -9,4 +9,4 @@ view.load_layout(gds, 0)  # noqa: F821, set by -rd
 view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"))
 view.max_hier()
 view.zoom_fit()
-view.save_image(png, 1400, 900)  # noqa: F821
+view.save_image(png, 1200, 780)  # noqa: F821
