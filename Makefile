@@ -41,8 +41,8 @@ build/logic/dcmr_cells.spice: build/logic/dcmr_cells.json scripts/cells_netlist.
 	python3 -m scripts.cells_netlist $< $(STDCELL)/spice/sg13g2_stdcell.spice > $@
 
 # LAYOUT
-# Magic draws flash8 from the kit's generators and cells, sized from the netlist; KLayout then
-# adds the rppd layers that Magic's IHP output leaves out.
+# Magic draws flash8 from the netlist's sizes, and KLayout adds the rppd layers that Magic's
+# IHP output leaves out.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 layout: build/layout/flash8.gds

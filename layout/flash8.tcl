@@ -1,11 +1,3 @@
-# flash8: eight StrongARM comparators with their SR latches, one rppd ladder string and its tap capacitors.
-#
-#   FLASH8_NETLIST=build/netlist/flash8.spice FLASH8_GDS=build/layout/flash8.gds \
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/flash8.tcl
-#
-# Device sizes, finger counts and connections are read from the schematic's netlist, so a new
-# width, length or ng in comp_n, comp_p or flash8 needs only `make layout`.
-
 # SETTINGS
 set netlist_path $env(FLASH8_NETLIST)
 set gds_path $env(FLASH8_GDS)
@@ -21,8 +13,7 @@ set device_gap 0.6        ;# between the devices of one row
 set site 0.48
 set stdcell_height 3.78
 
-# Spines of a column, outwards from its centre. Matched nets are mirrored about the centre
-# so that both sides of a comparator are wired alike.
+# spines, outwards from the column's centre, matched nets mirrored
 set spine_pairs {
     {XP XN}
     {VIN VREF}
@@ -33,7 +24,7 @@ set spine_pairs {
     {STB STBB}
 }
 
-# Standard cells: width, then each pin's via in cell coordinates and whether it is an input.
+# standard cells: width, pin vias in cell coordinates
 set stdcells {
     sg13g2_inv_1   {width 1.44 pins {Y {0.97 2.5 out} A {0.465 1.685 in}}}
     sg13g2_nor2_1  {width 1.92 pins {Y {1.41 2.7 out} A {0.515 1.685 in} B {1.41 1.685 in}}}
@@ -42,6 +33,8 @@ set stdcells {
 set fills {{sg13g2_fill_8 8} {sg13g2_fill_4 4} {sg13g2_fill_2 2} {sg13g2_fill_1 1}}
 
 # NETLIST
+# Every size, finger count and connection comes from the schematic's netlist, so a changed
+# w, l or ng in comp_n, comp_p or flash8 needs only `make layout`.
 
 proc read_netlist {path} {
     set handle [open $path]
@@ -94,7 +87,7 @@ proc element {circuit name} {
     return [dict get $found $name]
 }
 
-# A transistor as {drain gate source bulk model w l ng}, w being the total width.
+# {drain gate source bulk model w l ng}, w in total
 proc transistor {circuit name} {
     set item [element $circuit $name]
     lassign [dict get $item nodes] drain gate source bulk
@@ -122,7 +115,7 @@ proc square {layer x y size} {
     rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
-# Vias from Metal(low) up to Metal(high), each with its pads.
+# via stack, Metal(low) to Metal(high)
 proc vias {x y low high} {
     global pad stack_pad
     for {set level $low} {$level < $high} {incr level} {
@@ -147,7 +140,7 @@ proc port_label {text layer x y} {
     label $text c $layer
 }
 
-# A track: an M3 line through the given x, on to the net's spine.
+# M3 track through xs to the net's spine
 proc track {y xs spine_x} {
     global line
     set all [concat $xs [list $spine_x]]
@@ -165,10 +158,11 @@ proc stub {x from to} {
 
 # KIT CELLS
 
-# Shapes of a generated cell, read back from its .mag: {type {x1 y1 x2 y2} ...} in um.
+# shapes of a generated cell, {type {x1 y1 x2 y2} ...} in um
 proc cell_shapes {cell} {
     global work
-    # A flattened copy is saved, so that the generated cell itself stays in memory only.
+    # Save a flattened copy under another name. Saving the cell itself to this folder makes
+    # Magic load it again under the folder's name when it is placed.
     set here [cellname list self]
     set folder [pwd]
     load $cell
@@ -197,7 +191,7 @@ proc cell_shapes {cell} {
     return $shapes
 }
 
-# Boxes of the given types, with touching pieces of one column or row merged.
+# contact boxes, touching pieces merged
 proc contacts {shapes types} {
     set boxes {}
     foreach {type box} $shapes {
@@ -235,10 +229,10 @@ proc bounds {shapes} {
     return [list $x1 $y1 $x2 $y2]
 }
 
-# A transistor of nf fingers each w wide, gate contacts on top only: its cell, bounds,
-# diffusion columns {x y1 y2} left to right, and gate contacts {x y}. The gate contacts sit
-# 0.36 um above the diffusion, not the generator's 0.22, because at l = 0.13 um its gate pad
-# on Metal2 comes within 0.12 um of the source and drain vias' Metal2 (M2.b).
+# Transistor of nf fingers, gate contacts on top: cell, bounds, diffusion columns {x y1 y2}
+# and gate contacts {x y}. The gate contacts sit 0.36 um above the diffusion, not the kit's
+# 0.22 um, because at l = 0.13 um the gate pad's Metal2 would come within 0.12 um of the
+# source and drain vias' Metal2 (M2.b).
 proc mos_cell {model w l nf} {
     global mos_cache
     set key [list $model $w $l $nf]
@@ -276,7 +270,7 @@ proc row_item {name model w l nf columns gates} {
     return [dict create name $name model $model w $w l $l nf $nf columns $columns gates $gates]
 }
 
-# Sources on the outer diffusion; a mirrored device has its first source on the right.
+# sources outermost, mirrored on the right
 proc plain_device {name device mirrored} {
     lassign $device drain gate source bulk model w l ng
     set columns {}
@@ -292,9 +286,8 @@ proc dummy_device {name device} {
     return [row_item $name $model [expr {$w / $ng}] $l 1 [list $bulk $bulk] [list $bulk]]
 }
 
-# One of the two rows of the input pair's common centroid. Each row holds half of each
-# device's fingers around a shared source, the first device's block on the left in row 0
-# and on the right in row 1.
+# One of the input pair's two common-centroid rows: half of each device's fingers around a
+# shared source, the first device's block on the left in row 0 and on the right in row 1.
 proc pair_row {first second index} {
     lassign $first drain_a gate_a source bulk model w l ng
     lassign $second drain_b gate_b source_b
@@ -317,10 +310,8 @@ proc pair_row {first second index} {
     return [row_item pair$index $model [expr {$w / $ng}] $l [expr {2 * $half}] $columns $gates]
 }
 
-# Elements of one comparator from the bottom up, {tap NET} or {row ITEMS}. The input pair's
-# rows have a dummy finger at each end. A dummy column at an end of the flash holds only the
-# input pair's rows, every terminal tied to the bulk, since each device it holds is simulated
-# with the core.
+# Elements from the bottom up, {tap NET} or {row ITEMS}. An end column holds only the input
+# pair's rows, every terminal on the bulk, because every dummy is simulated with the core.
 proc comparator_rows {circuit dummy} {
     foreach name {XM0 XM1 XM2 XM3 XM4 XM5 XM6 XM7 XM8 XM9 XM10} {
         set device($name) [transistor $circuit $name]
@@ -362,8 +353,7 @@ proc unique {list} {
     return $found
 }
 
-# Size of each element, the gate nets that take tracks above it, and the source/drain nets
-# that take tracks inside it (where the devices are tall enough) or below it.
+# size and tracks of each element: gates above, sources and drains inside or below
 proc element_tracks {rows} {
     global pitch
     set found {}
@@ -395,9 +385,9 @@ proc element_tracks {rows} {
     return $found
 }
 
-# Vertical plan of a comparator, relative to its bottom: each element's centre line and
-# tracks. Each gap holds the gate tracks of the element below and the source/drain tracks
-# of the element above. A dummy column keeps the heights of the comparator it stands for.
+# Vertical plan from the column's bottom. Each gap holds the gate tracks of the element
+# below and the source/drain tracks of the element above. An end column keeps the heights
+# of the comparator it stands for.
 proc plan {circuit dummy} {
     global pitch
     set heights [element_tracks [comparator_rows $circuit 0]]
@@ -446,7 +436,7 @@ proc reach {name net y} {
     }
 }
 
-# Fill cells from x over the given number of sites.
+# fill cells over a number of sites
 proc fill {prefix x y sites} {
     global fills site
     set n 0
@@ -460,9 +450,8 @@ proc fill {prefix x y sites} {
     }
 }
 
-# Draw one comparator column, left edge x0, bottom y0, its standard cells on the row at
-# stdcell_y. rename gives the flash's names of the nets that leave the column. Returns
-# {net {x low high}} for those nets' spines, which the flash draws.
+# One comparator column. Returns {net {x low high}} for the spines of the nets in rename,
+# which leave the column and are drawn by the flash.
 proc comparator {column x0 y0 circuit dummy rename stdcell_y} {
     global column_pitch pitch spine_pairs stdcells site stdcell_height device_gap line
 
@@ -481,7 +470,7 @@ proc comparator {column x0 y0 circuit dummy rename stdcell_y} {
     set count [llength $rows]
     set spans [dict create]
 
-    # wells: the PMOS group of rows sits in one n-well, from tap to tap
+    # n-well over the PMOS group
     set models [comparator_rows $circuit 0]
     foreach group {{0 5} {6 9}} {
         lassign $group first last
@@ -509,7 +498,7 @@ proc comparator {column x0 y0 circuit dummy rename stdcell_y} {
         }
         if {[llength $content] == 0} continue
 
-        # devices, centred in the column
+        # devices
         set width [expr {$device_gap * ([llength $content] - 1)}]
         foreach item $content {
             lassign [dict get [item_geometry $item] bounds] x1 y1 x2 y2
@@ -538,7 +527,7 @@ proc comparator {column x0 y0 circuit dummy rename stdcell_y} {
             set x [expr {$x + $x2 - $x1 + $device_gap}]
         }
 
-        # sources and drains, on tracks inside tall devices or below short ones
+        # sources and drains
         set inside [dict get $element inside]
         if {[llength $inside] > 0} {
             lassign [lindex [dict get $diffusion [lindex $inside 0]] 0] - cy1 cy2
@@ -570,7 +559,7 @@ proc comparator {column x0 y0 circuit dummy rename stdcell_y} {
             }
         }
 
-        # gates, on tracks above
+        # gates
         set ty [expr {$gate_top + 0.6}]
         foreach net [dict get $element gates] {
             set xs {}
@@ -585,7 +574,7 @@ proc comparator {column x0 y0 circuit dummy rename stdcell_y} {
         }
     }
 
-    # the SR latch and buffers: inputs on tracks below the row, outputs above
+    # SR latch and buffers, inputs below the row and outputs above
     set logic {}
     if {!$dummy} {
         foreach name [lsort [dict keys [elements $circuit]]] {
@@ -593,7 +582,7 @@ proc comparator {column x0 y0 circuit dummy rename stdcell_y} {
             if {[string match sg13g2_* [dict get $item model]]} {lappend logic $name}
         }
     }
-    # order along the row: OA's buffer on the left, OB's on the right, the latch between
+    # OA's buffer left, OB's right, latch between
     set order {}
     foreach name $logic {
         set item [element $circuit $name]
@@ -663,7 +652,7 @@ proc comparator {column x0 y0 circuit dummy rename stdcell_y} {
         set ty [expr {$ty + $pitch}]
     }
 
-    # spines; those of nets that leave the column are drawn by the flash
+    # spines
     set leaving [dict create]
     dict for {net span} $spans {
         lassign $span low high
@@ -676,7 +665,7 @@ proc comparator {column x0 y0 circuit dummy rename stdcell_y} {
     return $leaving
 }
 
-# Tracks that the standard-cell row needs below it.
+# tracks below the standard-cell row
 proc logic_tracks {circuit} {
     global stdcells
     set count 0
@@ -690,7 +679,7 @@ proc logic_tracks {circuit} {
 
 # LADDER AND CAPACITORS
 
-# The ladder's segments from VREFN to VREFP, each {low high resistors}, and the unit's size.
+# ladder segments from VREFN to VREFP, {low high units}, and the unit's size
 proc ladder_segments {} {
     set groups [dict create]
     set size ""
@@ -731,7 +720,7 @@ proc capacitor_size {} {
     error "flash8 has no tap capacitor"
 }
 
-# The tap capacitor of each tap net.
+# tap capacitor of each tap
 proc capacitors {} {
     set found [dict create]
     dict for {name item} [elements flash8] {
@@ -753,7 +742,7 @@ snap internal
 drc off
 load flash8 -silent
 
-# columns: a dummy at each end of the row, like its neighbour but with every device tied off
+# columns, with an end column like its neighbour at each end
 set comparators {}
 dict for {name item} [elements flash8] {
     if {[string match comp_* [dict get $item model]]} {
@@ -775,7 +764,7 @@ foreach entry $comparators {
 lappend columns [list $last 1 {}]
 set width [expr {[llength $columns] * $column_pitch}]
 
-# vertical plan, from the ladder at y = 0 up
+# vertical plan, ladder at the bottom
 lassign [ladder_segments] segments unit
 set units 2
 foreach segment $segments {incr units [lindex $segment 2]}
@@ -802,7 +791,6 @@ set comparator_y [expr {$rail_high + 0.6}]
 
 set top 0
 set input_tracks 0
-set output_tracks 0
 foreach circuit [lsort -unique [list $first $last]] {
     set top [expr {max($top, [dict get [plan $circuit 0] top])}]
     set input_tracks [expr {max($input_tracks, [logic_tracks $circuit])}]
@@ -810,7 +798,7 @@ foreach circuit [lsort -unique [list $first $last]] {
 set stdcell_y [expr {$comparator_y + $top + $input_tracks * $pitch + 1.5}]
 set top_edge [expr {$stdcell_y + $stdcell_height + 0.9 + 6 * $pitch + 0.5}]
 
-# global Metal5 rails over the comparators
+# Metal5 rails
 set reference_plan [plan $last 0]
 set rails [dict create \
     VSSA [list [expr {($rail_low + $rail_high) / 2.0}] [expr {$rail_high - $rail_low}]] \
@@ -850,7 +838,8 @@ foreach entry $columns {
     incr index
 }
 
-# standard-cell row: a separate substrate under the logic, and its rails at the left end
+# Magic's digital-substrate marker keeps the logic's substrate (VSSD) apart from VSSA,
+# which the extraction would otherwise join through the one p-substrate.
 rect digisub -0.5 [expr {$stdcell_y - 0.6}] [expr {$width + 0.5}] [expr {$stdcell_y + $stdcell_height + 0.6}]
 rect m1 0 [expr {$stdcell_y - 0.2}] 0.4 [expr {$stdcell_y + 0.2}]
 port_label VSSD m1 0.2 $stdcell_y
@@ -858,8 +847,7 @@ rect m1 0 [expr {$stdcell_y + $stdcell_height - 0.2}] 0.4 [expr {$stdcell_y + $s
 port_label VDDD m1 0.2 [expr {$stdcell_y + $stdcell_height}]
 
 # TAP CAPACITORS
-# Each top plate leaves on TopMetal1 below its capacitor, drops to an island of Metal5 and
-# meets the tap's spine there. The dummy columns' capacitors are tied to VSSA.
+# top plates on TopMetal1 to a Metal5 island on the tap's spine, end columns' tied to VSSA
 set cap_nets [capacitors]
 set tap_columns [dict create]
 set index 0
@@ -885,8 +873,7 @@ foreach entry $columns {
 }
 
 # LADDER
-# The units stand in one row between a dummy at each end, and the segments follow each other
-# with alternate ends joined.
+# one row of units between two dummies, segments joined at alternate ends
 set ladder_units {}
 set unit_index 1
 set parity 0
@@ -910,10 +897,10 @@ foreach box $pads {
 set unit_x [lsort -real $unit_x]
 if {[llength $unit_x] != $units} {error "the ladder drew [llength $unit_x] units, not $units"}
 
-# Each tap rises on Metal4 from one of its pads to its channel track. A riser keeps 0.55 um
-# from a capacitor's spine wherever both run at one height, so the ladder's shift along the
-# row and each net's pad are chosen together. The references drop from their pads to the
-# bottom edge on wide Metal4, since the string's 50 uA flows through them.
+# Each tap rises on Metal4 from one of its pads to its channel track. A riser must keep
+# 0.55 um from a capacitor's spine where both run at one height, so the ladder's shift and
+# each net's pad are chosen together. The references carry the string's 50 uA, so they drop
+# to the bottom edge on wide Metal4.
 set track_of [dict create]
 set y [expr {$channel_top - 0.3}]
 foreach net $tap_nets {
@@ -970,7 +957,7 @@ foreach net $ladder_nets {
     port_label $net m3 $x $track_y
 }
 
-# dummy units and the guard ring to VSSA, and the ring up to the capacitors' plates
+# dummy units and guard ring to VSSA
 set ring [lindex [lsort -real -index 3 [contacts $resistor_shapes {psubdiffcont}]] end]
 set ring_y [expr {$ladder_y + ([lindex $ring 1] + [lindex $ring 3]) / 2.0}]
 foreach n [list 0 [expr {$units - 1}]] {

@@ -1,5 +1,3 @@
-# The layout as a PNG for the documents.
-# Run as: klayout -zz -r layout/plot.py -rd gds=build/layout/flash8.gds -rd png=doc/flash8_layout.png
 import os
 
 import pya
