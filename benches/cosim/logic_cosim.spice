@@ -15,7 +15,9 @@ Adata [FN7 FN6 FN5 FN4 FN3 FN2 FN1 FN0 FP7 FP6 FP5 FP4 FP3 FP2 FP1 FP0]
 * d_cosim takes each vector most significant bit first.
 Alogic [dfn7 dfn6 dfn5 dfn4 dfn3 dfn2 dfn1 dfn0 dfp7 dfp6 dfp5 dfp4 dfp3 dfp2 dfp1 dfp0 drst dclk]
 + [dd3 dd2 dd1 dd0 dt7 dt6 dt5 dt4 dt3 dt2 dt1 dt0] dcmr_logic
-.model dcmr_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/dcmr_cosim.vvp"]
+* Registers answer their clock 1 ns late, about a kit flip-flop's clock-to-output
+* into the DAC gates at the slow corner (0.3 to 0.6 ns unloaded in its Liberty).
+.model dcmr_logic d_cosim simulation="ivlng" delay=1n sim_args=["$ROOT/build/cosim/dcmr_cosim.vvp"]
 
 * BRIDGES OUT
 Athermometer [dt0 dt1 dt2 dt3 dt4 dt5 dt6 dt7] [T0 T1 T2 T3 T4 T5 T6 T7] to_gates

@@ -1,37 +1,22 @@
-# core: "timestep too small" at the clock edges
+# core: runs that stopped or went wrong at the clock edges
 
 ## Symptom
 
-In the clean-clone sign-off run (commit 1c10699) eight runs stopped with "timestep too small", each a few hundred picoseconds after a rising CLK edge:
+In the clean-clone sign-off run of commit 1c10699 eight whole-circuit and quantizer runs stopped with "timestep too small" a few hundred picoseconds after a rising CLK edge. After the option changes of doc/notes/core-simulation_time.md, a batch at typical (`signoff sim signoff/inuflashmod.toml dc sine idd --corner typ`) stopped in nine of ten runs, and the tenth, the wide sine run, broke its post script with a code between levels.
 
-| run | stop | node named by ngspice |
-|---|---|---|
-| dc, typ, narrow, vin -0.5 / 0 / +0.5 | cycles 123, 106, 106 of 132 | none |
-| quant, typ, both modes, vin -0.5 | first edge | xclk.clkb |
-| idd, typ, wide | cycle 3 | xcore.rst |
-| idd, typ, narrow | cycle 12 | vrefp |
+## Causes
 
-Every other run of the same benches finished, among them the narrow sine run of 164 cycles at typical and the twelve wide DC runs. The smallest step is always the period times 2.5e-14, the floor that ngspice sets from the print step, so these are Newton failures on an edge, not a circuit that stops working.
+Each was found by rerunning the failing deck up to the stop with the nodes around it saved.
 
-## Attempts
+- **Latches at their midpoint.** Every SR latch of the two flashes holds either state until the first strobe writes it, and the operating point put all sixteen at the metastable midpoint (0.59 to 0.61 V). They resolved at random in the first cycle, and one run stopped at the first strobe.
+- **Long steps through the strobe.** Every stop without a named node fell 1.7 to 2.4 ns after a rising CLK edge, where the strobe turns on sixteen StrongARM tails, x2 is kicked by 100 to 150 mV and the comparators regenerate. The breakpoints of the CLK edge lie 2 ns earlier, so ngspice had grown its step to 0.3 ns or more by then. Newton failed on that step, and every shorter retry failed too. ngspice's OSDI devices start each attempt from the last iterate (osdiload.c in ngspice's source), so a failed attempt leaves the next one a poor start. The same deck ran through that edge with trtol 1 or with a step of T/50, so whether a run stops depends on the step that happens to meet the strobe.
+- **Breakpoints a rounding error apart.** A first marker source, a repeating PWL, set a breakpoint at each CLK edge that differed from the clock's own by a rounding error. The narrow sine run stopped exactly at a CLK edge with a step of 1.6e-20 s.
+- **A latch frozen at its midpoint.** In the wide sine run at cycle 43 the kick pulled x2n from 68 mV above the lowest tap to 29 mV below it while comp_p decided. Its StrongARM outputs settled in a damped oscillation at 0.39 V and its SR latch at 0.609 V on both sides, where they stayed for the whole cycle. The logic read the bit as unknown and drove every DAC line to mid-rail for a cycle. A real latch leaves such a point within picoseconds, but ngspice's implicit integration with steps far longer than the regeneration time constant damps the growing mode, so the midpoint looks stable. With chgtol at 0.3 pC the truncation-error control does not see the few femtocoulombs of a latch node, and nothing keeps the step short.
 
-Each was rerun from the failing deck up to the failing cycle.
+## Fixes
 
-| change | dc narrow typ | quant typ -0.5 | idd wide typ |
-|---|---|---|---|
-| chgtol 1 pC (first setting) | stops | not run | not run |
-| itl4 40 | stops | not run | not run |
-| chgtol 0.3 pC, abstol 10 pA | stops at cycle 15 | not run | not run |
-| gmin 10 pS or a 1 Tohm node shunt (the present decks) | runs 16 cycles, then stops at 106 in the full run | runs, but the slow_hot +0.5 FS narrow run then stops in clkgen | stops |
-| trap integration | not run | runs | stops |
-| chgtol 0.1 pC | runs 16 cycles | stops | stops |
+- The harness sets the flash outputs low at the operating point (`.ic`), a state that the first strobe overwrites.
+- Four pulse sources on nodes of their own put breakpoints every 0.25 ns from 1 to 4.75 ns after each rising CLK edge, so the strobe is never taken in one long step. Their corners are clear of the clock's own by at least 0.7 ns.
+- Reset is released in phase 1 (doc/notes/core-simulation_time.md).
 
-After the sign-off run, three more settings were tried on the decks that stopped, without changing the committed benches:
-
-| change | quant typ -0.5 | idd wide typ, 8 cycles | dc narrow typ vin 0 |
-|---|---|---|---|
-| gear of order 1 (maxord 1) | runs | stops | not finished |
-| itl3 20, itl4 100, trtol 1 | runs | runs | stops at 34.5866 us, the same instant as before |
-| maximum step 0.1 ns | runs | not run | not run |
-
-The narrow DC run stops at exactly the same instant (cycle 106) whatever the analog options, with no node named. That points at the mixed-mode events at that clock edge (the bridges and d_cosim around the logic) rather than at the transistors, and it is where the next attempt starts: bridge delays that keep the logic's events off the clock source's own breakpoints, and a clock period that is a whole number of Icarus time units. The other stops move from node to node with the options and sit in clkgen's delay cells, the reset inverters and the references, all on fast edges of kit cells. No setting has cleared all of them, so the rows stay open in signoff/pending.
+With these, the wide DC runs at typical that had stopped at 430 ns and 1.65 us ran all 132 cycles. The frozen latch is not fixed yet: it needs the truncation control to see the latch nodes, or comparators whose input is not kicked across the threshold while they decide (doc/notes/flash8-input_kick.md).

@@ -1,60 +1,41 @@
 # core: simulation time of the whole circuit
 
-## Measured
+## Where the time goes
 
-A 16-cycle run of benches/dc.sp at typical (vin = 0, gear, reltol 1e-3, chgtol 0.1 pC, step T/50) was timed through `signoff sim` on the 8-core machine with four other ngspice runs beside it, one thread each.
+A whole-circuit run spends about 85% of its CPU in device evaluation ("Matrix load time" in ngspice's `acct` statistics). The core holds 903 sg13_lv transistors, each a PSP model compiled through OSDI, so a Newton iteration costs 8 to 14 ms on this machine, depending on how many other runs share it. The cost of a cycle is therefore set by the Newton iterations that it needs, and that count is what the runs below compare.
 
-| mode | run | CPU | per cycle |
+Six-cycle runs of benches/dc.sp (typ, wide, vin = 0.3, logic in d_cosim) were taken through `signoff sim` and rerun by hand with `.options acct` and `rusage all`:
+
+| run | iterations | accepted points | rejected points |
 |---|---|---|---|
-| wide, 12.288 MHz | 16 cycles after a quarter period | 223 s | 13.9 s |
-| narrow, 3.072 MHz | 16 cycles after a quarter period | 240 s | 15.0 s |
+| reference: reltol 1e-4, chgtol 0.01 pC, step T/200 | 34,724 | 7,910 | 2,868 |
+| decks before: reltol 1e-3, chgtol 0.3 pC, step T/50 | 5,843 | 1,004 | 242 |
+| the same, truncation tolerance 7 | 4,290 | 595 | 57 |
+| the same, step T/25 (the decks now) | 3,744 | 460 | 57 |
+| the same, step T/10 | 3,525 | 397 | 57 |
+| the same, step T/4 | 3,537 | 386 | 57 |
+| tolerance 7, chgtol 1 pC | 3,375 | 514 | 4 |
+| tolerance 7, reltol 2e-3 | stops at 185 ns | | |
 
-The core holds 903 sg13_lv transistors (quantizer 376, int1 and int2 290, clkgen 116, DAC gates 112, bias 7, reset 2), 66 cap_cmim, 26 rppd and 30 wire-load capacitors. The synthesised logic of the idd bench adds 1758 transistors. These counts come from the netlists that signoff simulates.
+- ngspice silently cuts its truncation-error tolerance (trtol) from 7 to 1 whenever an XSPICE device is in the circuit ("Reducing trtol to 1 for xspice 'A' devices" in every log), so the earlier attempt with trtol 20 changed nothing. The control variable `xtrtol` keeps the default. It is set once, in the `[spice] init` of signoff/inuflashmod.toml.
+- Each point near a clock edge takes about ten Newton iterations, against two or three in the settled part of a cycle. The same runs without the integrators, the quantizer or the logic showed that the clock generator's chain of kit cells sets most of this: clkgen with the DAC gates and bias alone took 3,168 iterations where the whole core took 4,038 (trtol 7, step T/50, logic replaced by fixed codes). Replacing its delay cells by plain buffers saved only 14%.
+- ngspice's OSDI interface evaluates every device at the last Newton iterate and has no predictor for the first iteration of a new time point (osdiload.c in ngspice's source, read for this note), unlike the built-in models. Each point on a moving node therefore starts from the previous point's solution.
 
-The plan expected about 4 s a cycle. The device count is close to its estimate, and the difference is in the time steps.
+## Accuracy of the options
 
-- About 230 time points a cycle are accepted, and about 180 of them fall in the 4 ns after each clock edge, where the clock generator, 16 comparators, their latches, the DAC gates and the switches move one after another. Each gate-level edge needs 5 to 10 points.
-- Each accepted point takes about 5.5 Newton iterations, rejected points included, at 7.5 to 8 ms each.
+Each option was checked on x1 and x2, sampled just before every rising CLK edge, against the reference run. The loop takes a different code as soon as a sample sits close to a comparator threshold, so the comparison stops at the first cycle where the codes differ.
 
-## Tolerances
-
-The first cut of the decks used reltol 1e-4 and a maximum step of T/200, which gave 55 s a cycle. Five-cycle runs from the same reset (wide, typ, vin = 0.3) set the options:
-
-| options | CPU, 5.25 cycles | first loop step after reset, x1 and x2 error against the ideal step |
+| run | largest x1 change, mV | largest x2 change, mV |
 |---|---|---|
-| gear, reltol 1e-4, step T/200 | 473 s | -1.39 mV, -6.08 mV |
-| gear, reltol 1e-3, chgtol 1e-13, step T/50 | 72 s | -1.39 mV, -6.13 mV |
-| the same with trtol 20 | 73 s | -1.39 mV, -6.13 mV |
-| the same with KLU | 58 s | -1.39 mV, -6.13 mV |
-| gear, reltol 1e-3, chgtol 1e-12, step T/50 | 41 s | -0.86 mV, -3.16 mV |
-| gear, reltol 3e-3, chgtol 1e-13, step T/50 | 54 s | -0.85 mV, -2.83 mV |
+| decks before | 0.005 | 0.062 |
+| truncation tolerance 7 | 0.009 | 0.029 |
+| tolerance 7, step T/25 | 0.022 | 0.084 |
+| tolerance 7, step T/10 | 0.103 | 0.388 |
+| tolerance 7, step T/4 | 0.242 | 0.661 |
+| tolerance 7, chgtol 1 pC | 0.029 | 0.105 |
 
-The errors in the table are the circuit's own (finite gain, settling and charge injection). Gear with reltol 1e-3 and chgtol 0.1 pC reproduces the reltol 1e-4 run. With chgtol 1 pC the first step after reset moves by up to 3 mV, so we ran the sine row whole with both settings (typ, wide, 164 cycles):
+The decks take tolerance 7 and a step of T/25, which stay within 0.1 mV. The earlier reset release in the middle of phase 2 made the first step depend on the exact integration of a charge transfer, by 0.3 to 1 mV between option sets, so reset is now released in phase 1, while int1 only samples.
 
-| chgtol | track_err_pct | CPU |
-|---|---|---|
-| 0.1 pC | 0.1246 | 38 min |
-| 1 pC, KLU | 0.1215 | 15 min |
+## Result
 
-The row's figure does not move. But in the first whole sign-off run, chgtol 1 pC stopped three of the whole-circuit runs with "timestep too small" (sine narrow at typ after 1.2 cycles, sine wide at slow_cold after 27 cycles, DC at slow_cold and -0.5 FS after 70 cycles). Each stop was rerun from the same deck up to its failing cycle:
-
-| options | narrow typ, 4 cycles | slow_cold wide, 30 cycles |
-|---|---|---|
-| chgtol 1 pC | stops | stops |
-| chgtol 1 pC, itl4 40 | stops | not run |
-| chgtol 0.1 pC | runs | not run |
-| chgtol 0.3 pC | runs | runs |
-| chgtol 1 pC, abstol 10 pA | runs | runs |
-| chgtol 0.3 pC, abstol 10 pA | not run | runs |
-
-A 16-cycle narrow run at typical with chgtol 0.3 pC and abstol 10 pA then stopped the same way after 15 cycles. Every stop so far fell within a few hundred picoseconds after a rising CLK edge, when the strobe fires and the DAC and sampling plates float in the non-overlap gap. From the same deck, gmin 10 pS (default 1 pS) alone and a 1 Tohm shunt on every node (rshunt) alone each ran all 16 cycles. Both are far below the circuit's own conductances (6 pA at 0.6 V).
-
-The whole-circuit decks (sine, dc, idd) use gear, reltol 1e-3, chgtol 0.3 pC, abstol 10 pA, gmin 10 pS, rshunt 1 Tohm and a step of T/50. The quantizer bench, whose common-mode row sits at its limit, keeps chgtol 0.1 pC.
-
-## Consequence for CI
-
-The locked rows need 5 sine runs of 164 cycles, 15 DC runs of 132 cycles and 2 supply runs of 48 cycles with the logic as transistors, about 3000 cycle-equivalents of the whole circuit. At 6 to 7 s a cycle that is 300 to 350 CPU-min, and the block benches add about 120 CPU-min (the comparator offsets alone take 248 runs). That is well over the 240 CPU-min that the plan allowed, so CI cannot finish within its 120 minutes on a 2-core machine. The wall time on this 8-core machine is recorded in the README.
-
-## KLU
-
-KLU cut the factor time by three on the 5-cycle run, but the quantizer bench with the same options stopped at typical with "timestep too small" on a clkgen node, and ran without it. The decks therefore keep ngspice's default sparse solver.
+With trtol 7 and a step of T/25 a cycle needs about 570 Newton iterations, against about 890 before, 36% fewer. The breakpoints through the strobe window (doc/notes/core-convergence_stops.md) add about 10%. At 8 to 14 ms an iteration that is 5 to 9 s of CPU a cycle, still above the 3 s that CI's budget needs. The whole-circuit cost of each run in a sign-off is printed by `python3 -m scripts.sim_cost`, which .ci/run calls.
