@@ -31,7 +31,7 @@ xp_sumn TOPN P2AB SUMP VDDA sg13_lv_pmos w=96u l=0.13u ng=8 m=1
 
 * AMPLIFIER AND FEEDBACK
 * Cf = 16 units of the DAC's 14u capacitor, 4.8 pF, so a1 = 1/2 tracks the array
-xota SUMP SUMN OUTP OUTN VCM IBIAS P1 P1B P2 P2B VDDA VSSA ota width_scale=1 miller_side=28u
+xota SUMP SUMN OUTP OUTN VCM IBIAS P1 P1B P2 P2B VDDA VSSA ota width_scale=1 miller_side=36u pair_w=60u load_w=40u load_l=1u zero_l=9u
 xcfp SUMN OUTP cap_cmim w=14u l=14u m=16
 xcfn SUMP OUTN cap_cmim w=14u l=14u m=16
 xn_rstp SUMN RST OUTP VSSA sg13_lv_nmos w=2u l=0.13u ng=1 m=1

@@ -59,35 +59,35 @@ C {lab_pin.sym} -20 -240 0 0 {name=l26 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 20 -210 0 1 {name=l27 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 20 -240 0 1 {name=l28 sig_type=std_logic lab=VSSA}
 T {tail 10 units, 100 uA, its drain at 0.18 V at ss, -40 C} -20 -190 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -240 0 0 {name=M1 l=0.3u w=\{20u*width_scale\} ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -240 0 0 {name=M1 l=0.3u w=\{pair_w*width_scale\} ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -270 0 1 {name=l29 sig_type=std_logic lab=D1}
 C {lab_pin.sym} 180 -240 0 0 {name=l30 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 220 -210 0 1 {name=l31 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 220 -240 0 1 {name=l32 sig_type=std_logic lab=VSSA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -240 0 0 {name=M2 l=0.3u w=\{20u*width_scale\} ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -240 0 0 {name=M2 l=0.3u w=\{pair_w*width_scale\} ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -270 0 1 {name=l33 sig_type=std_logic lab=D2}
 C {lab_pin.sym} 380 -240 0 0 {name=l34 sig_type=std_logic lab=INN}
 C {lab_pin.sym} 420 -210 0 1 {name=l35 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 420 -240 0 1 {name=l36 sig_type=std_logic lab=VSSA}
-T {input pair near weak inversion, gm/Id about 18} 180 -190 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -240 0 0 {name=M3 l=0.5u w=\{20u*width_scale\} ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {input pair near weak inversion, gm/Id about 18. int1 takes pair_w 60u for three times the gate area of int2, since its flicker noise reaches the modulator input directly} 180 -190 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -240 0 0 {name=M3 l=\{load_l\} w=\{load_w*width_scale\} ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -210 0 1 {name=l37 sig_type=std_logic lab=D1}
 C {lab_pin.sym} 580 -240 0 0 {name=l38 sig_type=std_logic lab=G}
 C {lab_pin.sym} 620 -270 0 1 {name=l39 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 620 -240 0 1 {name=l40 sig_type=std_logic lab=VDDA}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -240 0 0 {name=M4 l=0.5u w=\{20u*width_scale\} ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -240 0 0 {name=M4 l=\{load_l\} w=\{load_w*width_scale\} ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -210 0 1 {name=l41 sig_type=std_logic lab=D2}
 C {lab_pin.sym} 780 -240 0 0 {name=l42 sig_type=std_logic lab=G}
 C {lab_pin.sym} 820 -270 0 1 {name=l43 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 820 -240 0 1 {name=l44 sig_type=std_logic lab=VDDA}
-C {sg13g2_pr/rhigh.sym} 1000 -240 0 0 {name=RC1 w=0.5u l=110u model=rhigh body=VSSA spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1000 -240 0 0 {name=RC1 w=0.5u l=\{110u*10p/(load_w*load_l)\} model=rhigh body=VSSA spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 -270 0 1 {name=l45 sig_type=std_logic lab=D1}
 C {lab_pin.sym} 1000 -210 0 1 {name=l46 sig_type=std_logic lab=G}
-C {sg13g2_pr/rhigh.sym} 1120 -240 0 0 {name=RC2 w=0.5u l=110u model=rhigh body=VSSA spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1120 -240 0 0 {name=RC2 w=0.5u l=\{110u*10p/(load_w*load_l)\} model=rhigh body=VSSA spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1120 -270 0 1 {name=l47 sig_type=std_logic lab=D2}
 C {lab_pin.sym} 1120 -210 0 1 {name=l48 sig_type=std_logic lab=G}
 T {loads take their gate from the mean of D1 and D2, so the first stage needs no CMFB of its own} 580 -190 0 0 0.25 0.25 {}
-T {300 kohm each keeps them above the load resistance} 580 -160 0 0 0.25 0.25 {}
+T {300 kohm each at the 20u/0.5u loads, less for larger loads so the pole at G stays near 4 MHz. int1 takes 40u/1u loads, which refer a quarter of the flicker noise to the input} 580 -160 0 0 0.25 0.25 {}
 T {SECOND STAGE} 0 -80 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M5 l=0.5u w=\{48u*width_scale\} ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 1 {name=l49 sig_type=std_logic lab=OUTPD}
@@ -99,7 +99,7 @@ C {lab_pin.sym} 220 30 0 1 {name=l53 sig_type=std_logic lab=OUTND}
 C {lab_pin.sym} 180 0 0 0 {name=l54 sig_type=std_logic lab=D2}
 C {lab_pin.sym} 220 -30 0 1 {name=l55 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 220 0 0 1 {name=l56 sig_type=std_logic lab=VDDA}
-T {12 PMOS units, 120 uA, at the loads' current density} -20 50 0 0 0.25 0.25 {}
+T {12 PMOS units, 120 uA. The 20u/0.5u loads are at the same current density, and the 40u/1u loads of int1 give about 10% less} -20 50 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=M7 l=1u w=\{24u*width_scale\} ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 1 {name=l57 sig_type=std_logic lab=OUTPD}
 C {lab_pin.sym} 380 0 0 0 {name=l58 sig_type=std_logic lab=VBN}
@@ -121,10 +121,10 @@ C {lab_pin.sym} 980 0 0 0 {name=l70 sig_type=std_logic lab=CMC}
 C {lab_pin.sym} 1020 30 0 1 {name=l71 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 1020 0 0 1 {name=l72 sig_type=std_logic lab=VSSA}
 T {half of each sink is fixed, half follows the CMFB} 380 50 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 0 160 0 0 {name=RZ1 w=1u l=11.3u model=rppd body=VSSA spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 160 0 0 {name=RZ1 w=1u l=\{zero_l\} model=rppd body=VSSA spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 130 0 1 {name=l73 sig_type=std_logic lab=D1}
 C {lab_pin.sym} 0 190 0 1 {name=l74 sig_type=std_logic lab=Z1}
-C {sg13g2_pr/rppd.sym} 120 160 0 0 {name=RZ2 w=1u l=11.3u model=rppd body=VSSA spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 120 160 0 0 {name=RZ2 w=1u l=\{zero_l\} model=rppd body=VSSA spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 120 130 0 1 {name=l75 sig_type=std_logic lab=D2}
 C {lab_pin.sym} 120 190 0 1 {name=l76 sig_type=std_logic lab=Z2}
 C {sg13g2_pr/cap_cmim.sym} 240 160 0 0 {name=CC1 model=cap_cmim w=\{miller_side\} l=\{miller_side\} m=1 spiceprefix=X}
@@ -133,8 +133,8 @@ C {lab_pin.sym} 240 190 0 1 {name=l78 sig_type=std_logic lab=OUTPD}
 C {sg13g2_pr/cap_cmim.sym} 360 160 0 0 {name=CC2 model=cap_cmim w=\{miller_side\} l=\{miller_side\} m=1 spiceprefix=X}
 C {lab_pin.sym} 360 130 0 1 {name=l79 sig_type=std_logic lab=Z2}
 C {lab_pin.sym} 360 190 0 1 {name=l80 sig_type=std_logic lab=OUTND}
-T {3 kohm zero, above 1/gm of M5 in both modes} -20 210 0 0 0.25 0.25 {}
-T {miller_side 28u gives 1.2 pF for int1, 14u gives 0.3 pF for int2} -20 240 0 0 0.25 0.25 {}
+T {3 kohm zero, above 1/gm of M5 in both modes. int1 takes 2.4 kohm, because its wider pair has more gm and pushes the holding-phase crossover toward the output pole} -20 210 0 0 0.25 0.25 {}
+T {miller_side 36u gives 2.0 pF for int1, 14u gives 0.3 pF for int2} -20 240 0 0 0.25 0.25 {}
 C {sg13g2_pr/rsil.sym} 600 160 0 0 {name=RT1 w=1u l=0.5u model=rsil body=VSSA spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 130 0 1 {name=l81 sig_type=std_logic lab=OUTPD}
 C {lab_pin.sym} 600 190 0 1 {name=l82 sig_type=std_logic lab=OUTP}

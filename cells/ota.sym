@@ -1,9 +1,9 @@
 v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {type=subcircuit
-format="@name @pinlist @width_scale=1 @miller_side=28u @symname width_scale=@width_scale miller_side=@miller_side"
-template="name=x1 width_scale=1 miller_side=28u"
-extra="width_scale miller_side"
+format="@name @pinlist @width_scale=1 @miller_side=28u @pair_w=20u @load_w=20u @load_l=0.5u @zero_l=11.3u @symname width_scale=@width_scale miller_side=@miller_side pair_w=@pair_w load_w=@load_w load_l=@load_l zero_l=@zero_l"
+template="name=x1 width_scale=1 miller_side=28u pair_w=20u load_w=20u load_l=0.5u zero_l=11.3u"
+extra="width_scale miller_side pair_w load_w load_l zero_l"
 }
 V {}
 S {}

@@ -158,7 +158,8 @@ def inband_terms(setup, phase1_q, phase2_q, phase2_x1):
     frequency_x1, devices_x1 = phase2_x1
     weight = (2 * np.pi * frequency_x1 * setup["cf1_f"] / (fs * setup["cs1_f"])) ** 2
     other = band_power(frequency_x1, group(devices_x1, False) * weight, LOWEST_HZ, edge)
-    beta = math.sqrt(ota_1khz / density_at(frequency_x1, group(devices_x1, True), 1e3))
+    # Checked at 10 kHz, where leakage at the summing node no longer adds to x1.
+    beta = math.sqrt(density_at(frequency, ota, 1e4) / density_at(frequency_x1, group(devices_x1, True), 1e4))
 
     ktc = 2 * BOLTZMANN * setup["kelvin"] / setup["cs1_f"]
     terms = {
@@ -171,7 +172,7 @@ def inband_terms(setup, phase1_q, phase2_q, phase2_x1):
     checks = {
         "ktc_ratio": math.sqrt(band_power(phase1_q[0], phase1, phase1_q[0][0], phase1_q[0][-1]) / ktc),
         "ota_1khz_nv": 1e9 * math.sqrt(ota_1khz),
-        "beta_1khz": beta,
+        "beta_10khz": beta,
     }
     return terms, checks
 

@@ -113,7 +113,7 @@ def test_feedback_factor_from_x1():
     q = white(density)
     x1 = white(density / 0.6)
     _, checks = terms(phase2_q=spectrum({OTA_DEVICE: q}), phase2_x1=spectrum({OTA_DEVICE: x1}))
-    assert checks["beta_1khz"] == pytest.approx(0.6, rel=1e-6)
+    assert checks["beta_10khz"] == pytest.approx(0.6, rel=1e-6)
 
 
 def test_band_power_of_power_laws():
