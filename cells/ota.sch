@@ -135,13 +135,13 @@ C {lab_pin.sym} 360 130 0 1 {name=l79 sig_type=std_logic lab=Z2}
 C {lab_pin.sym} 360 190 0 1 {name=l80 sig_type=std_logic lab=OUTND}
 T {3 kohm zero, above 1/gm of M5 in both modes. int1 takes 2.4 kohm, because its wider pair has more gm and pushes the holding-phase crossover toward the output pole} -20 210 0 0 0.25 0.25 {}
 T {miller_side 36u gives 2.0 pF for int1, 14u gives 0.3 pF for int2} -20 240 0 0 0.25 0.25 {}
-C {sg13g2_pr/rsil.sym} 600 160 0 0 {name=RT1 w=1u l=0.5u model=rsil body=VSSA spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 600 160 0 0 {name=RT1 w=10u l=5u model=rsil body=VSSA spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 130 0 1 {name=l81 sig_type=std_logic lab=OUTPD}
 C {lab_pin.sym} 600 190 0 1 {name=l82 sig_type=std_logic lab=OUTP}
-C {sg13g2_pr/rsil.sym} 720 160 0 0 {name=RT2 w=1u l=0.5u model=rsil body=VSSA spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 720 160 0 0 {name=RT2 w=10u l=5u model=rsil body=VSSA spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 720 130 0 1 {name=l83 sig_type=std_logic lab=OUTND}
 C {lab_pin.sym} 720 190 0 1 {name=l84 sig_type=std_logic lab=OUTN}
-T {4 ohm output straps, where a loop-gain probe breaks both loops} 580 210 0 0 0.25 0.25 {}
+T {4 ohm output straps, where a loop-gain probe breaks both loops. 10u wide, because a 1u strap set off the kit's jmax warning in the first Newton steps of a whole-circuit operating point} 580 210 0 0 0.25 0.25 {}
 T {COMMON-MODE FEEDBACK} 0 320 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 0 400 0 0 {name=CS1P model=cap_cmim w=\{11.5u*sqrt(width_scale)\} l=\{11.5u*sqrt(width_scale)\} m=1 spiceprefix=X}
 C {lab_pin.sym} 0 370 0 1 {name=l85 sig_type=std_logic lab=CMC}
