@@ -69,7 +69,7 @@ C {lab_pin.sym} 420 -270 0 1 {name=l33 sig_type=std_logic lab=D2}
 C {lab_pin.sym} 380 -240 0 0 {name=l34 sig_type=std_logic lab=INN}
 C {lab_pin.sym} 420 -210 0 1 {name=l35 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 420 -240 0 1 {name=l36 sig_type=std_logic lab=VSSA}
-T {input pair near weak inversion, gm/Id about 18. int1 takes pair_w 60u for three times the gate area of int2, since its flicker noise reaches the modulator input directly} 180 -190 0 0 0.25 0.25 {}
+T {input pair near weak inversion, gm/Id about 18. int1 takes pair_w 60u, three times the default, since its flicker noise reaches the modulator input directly} 180 -190 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -240 0 0 {name=M3 l=\{load_l\} w=\{load_w*width_scale\} ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -210 0 1 {name=l37 sig_type=std_logic lab=D1}
 C {lab_pin.sym} 580 -240 0 0 {name=l38 sig_type=std_logic lab=G}
@@ -99,7 +99,7 @@ C {lab_pin.sym} 220 30 0 1 {name=l53 sig_type=std_logic lab=OUTND}
 C {lab_pin.sym} 180 0 0 0 {name=l54 sig_type=std_logic lab=D2}
 C {lab_pin.sym} 220 -30 0 1 {name=l55 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 220 0 0 1 {name=l56 sig_type=std_logic lab=VDDA}
-T {12 PMOS units, 120 uA. The 20u/0.5u loads are at the same current density, and the 40u/1u loads of int1 give about 10% less} -20 50 0 0 0.25 0.25 {}
+T {12 PMOS units, 120 uA. The 20u/0.5u loads are at the same current density, and the 40u/1u loads of int1 give about 8% less} -20 50 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=M7 l=1u w=\{24u*width_scale\} ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 1 {name=l57 sig_type=std_logic lab=OUTPD}
 C {lab_pin.sym} 380 0 0 0 {name=l58 sig_type=std_logic lab=VBN}
@@ -141,7 +141,7 @@ C {lab_pin.sym} 600 190 0 1 {name=l82 sig_type=std_logic lab=OUTP}
 C {sg13g2_pr/rsil.sym} 720 160 0 0 {name=RT2 w=10u l=5u model=rsil body=VSSA spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 720 130 0 1 {name=l83 sig_type=std_logic lab=OUTND}
 C {lab_pin.sym} 720 190 0 1 {name=l84 sig_type=std_logic lab=OUTN}
-T {4 ohm output straps, where a loop-gain probe breaks both loops. 10u wide, because a 1u strap set off the kit's jmax warning in the first Newton steps of a whole-circuit operating point} 580 210 0 0 0.25 0.25 {}
+T {4 ohm output straps, 10u/5u, where a loop-gain probe breaks both loops} 580 210 0 0 0.25 0.25 {}
 T {COMMON-MODE FEEDBACK} 0 320 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 0 400 0 0 {name=CS1P model=cap_cmim w=\{11.5u*sqrt(width_scale)\} l=\{11.5u*sqrt(width_scale)\} m=1 spiceprefix=X}
 C {lab_pin.sym} 0 370 0 1 {name=l85 sig_type=std_logic lab=CMC}
