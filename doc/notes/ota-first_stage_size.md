@@ -17,7 +17,7 @@ Two separate effects, found by changing one device group at a time on that stab 
 - int1 takes RZ = 2.4 kohm (zero_l 9u) for a lower crossover in the holding phase. A lower RZ alone cost the narrow mode's integrating phase its margin (62.5 degrees at fast_hot, -40 C, with 1.5 pF), because there 1/gm5 is close to 2 kohm and the zero moves out. The Miller capacitors therefore grew from 1.2 to 2.0 pF (miller_side 36u), which brings the zero back down and also lowers the sampled thermal noise.
 - OTA2 keeps its sizes through the cell's defaults (pair_w 20u, load_w 20u, load_l 0.5u, zero_l 11.3u).
 
-The larger Miller capacitors slow the slewing part of the step. int1 now takes 31.4 ns at slow_cold and 30.0 ns at slow_hot in the wide mode, against at most 25.9 ns for the first cut (limit 35).
+The settling got slower. int1 now takes 31.4 ns at slow_cold and 30.0 ns at slow_hot in the wide mode, against at most 25.9 ns for the first cut (limit 35). At slow_cold the last decade of the 0.1 V step is a single exponential with a time constant of about 4.4 ns, not slewing. That is the doublet of the RZ and Cc zero, Cc (RZ - 1/gm5), about 2 pF x 1.9 kohm there. At ss with the bcs capacitors and resistors the same step settles in 19.7 ns. A lower RZ would shorten the tail and take phase margin from the narrow mode.
 
 | row | worst | where | limit |
 |---|---|---|---|
