@@ -10,4 +10,4 @@ The kit's rsil model sets no jmax, so r3_cmc's default of 100 A/um applies. A 1u
 
 ## Fix
 
-The straps are now 10u/5u, 4.4 ohm, which raises the threshold to 1 kA. The same six-cycle run still prints the warning three times during gmin stepping, so the width does not remove it, and no width would. Setting the OTA outputs and x1 and x2 with .nodeset did not remove it either. The whole-circuit harness starts its operating point with noopiter and no nodesets, and that is where a fix has to go. Until then the warning in the operating point of a whole-circuit run does not mean a current density error, and a warning after "Initial Transient Solution" would.
+The straps are now 10u/5u, 4.4 ohm, which raises the threshold to 1 kA. The same six-cycle run still prints the warning three times during gmin stepping, so the width does not remove it, and no width would. Setting the OTA outputs, x1 and x2 with .nodeset did not remove it either, and dropping noopiter made the operating point fall back to true gmin stepping with seven warnings. The warning marks the search for the whole-circuit operating point, not a current density. The R16 check (no such warning in the whole-circuit logs) stays open until that search starts closer to its answer, which is outside this cell. A warning after "Initial Transient Solution" would be a real one.
