@@ -15,6 +15,18 @@ Vinn inn_src 0 sin(0.6 -0.1 {1/(128*period)} {trelease})
 Rinp inp_src inp 100
 Rinn inn_src inn 100
 
+* LOGIC WINDOW
+* The synthesised logic settles up to about 8 ns after the rising CLK edge, after the
+* strobe, so the breakpoints of the harness go on to 8.75 ns here.
+Vguide4 guide4 0 pulse(0 1 {tfirst + 5n} 0.25n 0.25n 0.25n {period})
+Rguide4 guide4 0 1k
+Vguide5 guide5 0 pulse(0 1 {tfirst + 6n} 0.25n 0.25n 0.25n {period})
+Rguide5 guide5 0 1k
+Vguide6 guide6 0 pulse(0 1 {tfirst + 7n} 0.25n 0.25n 0.25n {period})
+Rguide6 guide6 0 1k
+Vguide7 guide7 0 pulse(0 1 {tfirst + 8n} 0.25n 0.25n 0.25n {period})
+Rguide7 guide7 0 1k
+
 * LOGIC
 xlogic clk rst_n dp0 dp1 dp2 dp3 dp4 dp5 dp6 dp7 dn0 dn1 dn2 dn3 dn4 dn5 dn6 dn7
 + t0 t1 t2 t3 t4 t5 t6 t7 d0 d1 d2 d3 vddd vssd dcmr_cells

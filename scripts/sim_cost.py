@@ -33,7 +33,7 @@ def run_cost(folder):
         log = (folder / "run.log").read_text()
     except OSError as error:
         raise CostError(f"{folder}: {error}") from None
-    figures = {}
+    figures = {"stopped": bool(re.search(r"(?i)timestep too small", log))}
     for name, pattern in STATISTICS.items():
         found = re.findall(pattern, log)
         if not found:
@@ -77,7 +77,8 @@ def main(argv):
         points = cost["accepted"] + cost["rejected"]
         total += cost["cpu"]
         print(f"{bench:<6} {name:<34} {cost['cycles']:>7.2f} {cost['cpu']:>8.1f} {cost['cpu'] / cost['cycles']:>8.2f}"
-              f" {cost['iterations'] / cost['cycles']:>10.0f} {cost['iterations'] / points:>10.2f}")
+              f" {cost['iterations'] / cost['cycles']:>10.0f} {cost['iterations'] / points:>10.2f}"
+              + ("  stopped early, so the cycles are the deck's" if cost["stopped"] else ""))
     cycles = sum(cost["cycles"] for _, _, cost in rows)
     print(f"whole circuit: {total / 60:.1f} CPU-min over {cycles:.0f} cycles, {total / cycles:.2f} s a cycle")
     return 0

@@ -42,3 +42,14 @@ def test_missing_log_and_empty_folder_fail(tmp_path):
         run_cost(tmp_path / "dc" / "run")
     with pytest.raises(CostError, match="no whole-circuit runs"):
         table(tmp_path / "nothing")
+
+
+def test_stopped_run_is_marked(tmp_path, capsys):
+    folder = tmp_path / "idd" / "typ_mode_1"
+    shutil.copytree(CASES / "dc" / "typ_mode_1_vin_0.5", folder)
+    log = folder / "run.log"
+    log.write_text("doAnalyses: TRAN:  Timestep too small; time = 2e-06\n" + log.read_text())
+    assert run_cost(folder)["stopped"]
+    assert not run_cost(CASES / "dc" / "typ_mode_1_vin_0.5")["stopped"]
+    assert main(["sim_cost", str(tmp_path)]) == 0
+    assert "stopped early" in capsys.readouterr().out
