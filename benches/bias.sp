@@ -21,7 +21,9 @@ vblock vdda vdda_block 0
 op
 let ib1_ua = i(vsense1) * 1e6
 let ib2_ua = i(vsense2) * 1e6
-let idd_ua = i(vblock) * 1e6
+* In the core the outputs sink their current from VDDA through the OTA reference
+* diodes, so it counts as the block's own.
+let idd_ua = (i(vblock) + i(vsense1) + i(vsense2)) * 1e6
 echo "ib1_ua = $&ib1_ua"
 echo "ib2_ua = $&ib2_ua"
 echo "idd_ua = $&idd_ua"
