@@ -17,15 +17,16 @@ Rinn inn_src inn 100
 
 * LOGIC WINDOW
 * The synthesised logic settles up to about 8 ns after the rising CLK edge, after the
-* strobe, so the breakpoints of the harness go on to 8.75 ns here.
-Vguide4 guide4 0 pulse(0 1 {tfirst + 5n} 0.25n 0.25n 0.25n {period})
-Rguide4 guide4 0 1k
-Vguide5 guide5 0 pulse(0 1 {tfirst + 6n} 0.25n 0.25n 0.25n {period})
-Rguide5 guide5 0 1k
-Vguide6 guide6 0 pulse(0 1 {tfirst + 7n} 0.25n 0.25n 0.25n {period})
-Rguide6 guide6 0 1k
-Vguide7 guide7 0 pulse(0 1 {tfirst + 8n} 0.25n 0.25n 0.25n {period})
-Rguide7 guide7 0 1k
+* strobe, so breakpoints come every 0.25 ns up to 8.9 ns here. They sit 0.125 ns off
+* the harness's own, because breakpoints a rounding error apart stop a run.
+Vlogic4 logic4 0 pulse(0 1 {tfirst + 5.125n} 0.25n 0.25n 0.25n {period})
+Rlogic4 logic4 0 1k
+Vlogic5 logic5 0 pulse(0 1 {tfirst + 6.125n} 0.25n 0.25n 0.25n {period})
+Rlogic5 logic5 0 1k
+Vlogic6 logic6 0 pulse(0 1 {tfirst + 7.125n} 0.25n 0.25n 0.25n {period})
+Rlogic6 logic6 0 1k
+Vlogic7 logic7 0 pulse(0 1 {tfirst + 8.125n} 0.25n 0.25n 0.25n {period})
+Rlogic7 logic7 0 1k
 
 * LOGIC
 xlogic clk rst_n dp0 dp1 dp2 dp3 dp4 dp5 dp6 dp7 dn0 dn1 dn2 dn3 dn4 dn5 dn6 dn7
