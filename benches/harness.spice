@@ -52,6 +52,11 @@ Vguide4 guide4 0 pulse(0 1 {tfirst + 5n} 0.5n 0.5n 0.5n {period})
 Rguide4 guide4 0 1k
 Vguide5 guide5 0 pulse(0 1 {tfirst + 7n} 0.5n 0.5n 0.5n {period})
 Rguide5 guide5 0 1k
+* Phase 2 opens and the DAC code moves in the 4 ns after each falling edge.
+Vguide6 guide6 0 pulse(0 1 {tfirst + period/2 + 0.5n} 0.5n 0.5n 0.5n {period})
+Rguide6 guide6 0 1k
+Vguide7 guide7 0 pulse(0 1 {tfirst + period/2 + 2.5n} 0.5n 0.5n 0.5n {period})
+Rguide7 guide7 0 1k
 
 * CLOCK, RESET, MODE
 Vclk clk_src 0 pulse(0 {vddd} {tfirst} {edge} {edge} {period/2 - edge} {period})
