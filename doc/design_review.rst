@@ -2,9 +2,11 @@ Design review
 =============
 
 The plan was reviewed before design work by working concrete cases through it
-by hand and in a small numpy loop. Each fault below has its failing case, its
-severity, the fix taken and the test or run that covers it. The status column
-says whether that test exists in the project now or waits for a later part.
+by hand and in a small numpy loop, and again after the first transistor-level
+cut (R12 to R23). Each fault below has its failing case, its severity, the fix
+taken and the test or run that covers it. The status column says whether that
+test exists in the project now or waits for a later part. S entries were found
+while building and simulating.
 
 .. list-table::
    :header-rows: 1
@@ -126,3 +128,93 @@ says whether that test exists in the project now or waits for a later part.
      - the sine and DC rows on transistors with the logic in the loop; the
        logic bench will check that the DAC code only moves on falling edges
      - fixed in RTL, logic bench waits
+   * - R12
+     - the noise bench estimated 102 uVrms in band at typical (wide) and 356 to 637 uVrms at the hot corners, against the 35 uVrms that 72 dB needs with 300 fF DAC mismatch
+     - serious
+     - the bench's referral rules corrected (R17), then OTA1's input pair widened to 60u and its loads to 40u/1u
+     - noise bench at every corner in both modes, its terms printed by scripts/noise_post.py
+     - fixed: worst 22.9 uVrms (slow_hot, wide)
+   * - R13
+     - every whole-circuit run started with both OTAs latched near VSSA, because reset shorted each feedback capacitor and the OTA then has a second stable state
+     - serious
+     - reset also ties each summing node to VCM and holds the CMFB node at its reference VR, one gate pair driving every reset switch
+     - startup row (supplies ramped from zero, every corner, both modes)
+     - fixed
+   * - R14
+     - a whole-circuit cycle cost 7 to 15 s of CPU with six to eight Newton iterations a time point, and CI took 450 CPU-min
+     - serious
+     - ngspice's default truncation tolerance restored where XSPICE had cut it, a step limit of T/25, and breakpoints through the strobe window; the clock generator's chain of kit-cell edges sets most of the remaining iterations
+     - .ci/run prints its CPU minutes and scripts.sim_cost the cost a cycle; doc/notes/core-simulation_time.md
+     - open, listed as ci_budget
+   * - R15
+     - eight sign-off runs stopped with "timestep too small" just after a clock edge
+     - serious
+     - latch states set at the operating point, breakpoints every 0.25 ns through the strobe window, reset released in phase 1 (doc/notes/core-convergence_stops.md)
+     - the whole sign-off with a figure for every row
+     - open until the clean-clone sign-off shows every figure
+   * - R16
+     - every whole-circuit run warned that the rsil straps at the OTA outputs exceed the kit's current density
+     - minor
+     - straps widened to 10u; the warning remains only in the unconverged steps of the operating point's gmin stepping, at 0.15 mA real strap current
+     - no such warning in the whole-circuit logs
+     - open, listed
+   * - R17
+     - the sampled OTA noise was referred with Cf1/Cs1 instead of beta, and below the band edge the bench counted leakage integrated on Cf
+     - serious
+     - referral by the sampled-loop rules: beta for the sampled term, factor 1 for the OTA's own noise below the band edge, i/(fs Cs1) for currents
+     - tests of scripts/noise_post.py with known white, 1/f, kT/C and current sources
+     - fixed
+   * - R18
+     - six times the gate area would not bring the flicker term to budget
+     - serious
+     - the OTA's own flicker is 302 nV/rtHz at 1 kHz with an exact 1/f slope (29 uVrms at typical); 82% of the old 84 uVrms was switch leakage, so three times the pair area and four times the load area were enough
+     - noise bench's ota_flicker term at every corner
+     - fixed: 17.2 uVrms at slow_hot
+   * - R19
+     - a PMOS input pair has no headroom at slow_cold
+     - serious
+     - OTA1 keeps its NMOS pair
+     - settle and stab rows at slow_cold, and the crossed corners
+     - held
+   * - R20
+     - 240 CPU-min does not fit CI's 120 minutes on two cores
+     - serious
+     - the whole run is held to 180 CPU-min
+     - .ci/run's CPU minutes
+     - open, listed as ci_budget
+   * - R21
+     - the noise budget was set at 27 C
+     - minor
+     - budget lines set at 105 C; the worst corner is slow_hot
+     - noise bench at slow_hot and fast_hot
+     - fixed
+   * - R22
+     - the flow's input delay was shorter than the latches' arrival
+     - minor
+     - maximum input delay of clkgen's slow-corner strobe delay plus 5.5 ns, minimum 0.1 ns
+     - flow_setup and flow_hold
+     - waits for the flow
+   * - R23
+     - the startup row looks at the common mode only, so an OTA left open-loop passes
+     - minor
+     - a project row on the differential x1 and x2 at the last phase 2 under reset, and one gate for both reset switches of each side
+     - startup_reset_diff at every corner, both modes
+     - fixed
+   * - S2
+     - the operating point left all sixteen SR latches of the flashes at their metastable midpoint, and they resolved at random in the first cycle
+     - minor
+     - the whole-circuit harness sets the flash outputs low at the operating point
+     - every whole-circuit run; doc/notes/core-convergence_stops.md
+     - fixed in the benches
+   * - S3
+     - the strobe kicks the flash input that all eight comparators share by 80 to 150 mV, so the extracted thresholds sit 2 to 70 mV above their taps and a comparator can decide while its input crosses the tap
+     - serious
+     - none yet; a smaller input pair, neutralisation or a lower int2 output impedance in phase 1 are the candidates
+     - flash8 bench offsets, cm_step and the whole-circuit rows
+     - open, listed
+   * - S4
+     - after a supply ramp the CMFB node needed about twenty cycles to settle, so the narrow mode left reset with its common mode 58 to 84 mV off VCM
+     - serious
+     - reset holds the CMFB node at VR
+     - startup row, narrow mode
+     - fixed

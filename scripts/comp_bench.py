@@ -52,7 +52,7 @@ def input_sources(k, period):
     return [f"VD{k} level{k} vssa dc {TAPS[k]:.3f}", f"VW{k} drive{k} level{k} pwl({text})"]
 
 
-def deck(header, netlist, mode, stdcells):
+def deck(header, netlist, mode, stdcells, timing=True):
     period = PERIOD[mode]
     high = period / 2 - 2e-9
     lines = ["* comparator offset search and decision time",
@@ -65,11 +65,11 @@ def deck(header, netlist, mode, stdcells):
     for k in range(8):
         lines += [*input_sources(k, period), f"RI{k} drive{k} in{k} {SOURCE_OHMS}",
                   f"XD{k} in{k} tap{k} stb q{k} vdda vssa vddd vssa {CELLS[k]}"]
-    lines += [".options method=gear reltol=1e-4", ".control", control(period), ".endc", ".end"]
+    lines += [".options method=gear reltol=1e-4", ".control", control(period, timing), ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def control(period):
+def control(period, timing=True):
     """Eight bisections side by side in one run, then three strobes at the threshold -5, +5 and -5 mV."""
     taps = range(8)
     stop = STROBE_AT + TRIAL_NS * 1e-9
@@ -93,6 +93,8 @@ def control(period):
                   "if step gt 1", f"if q{k} gt half", f"let hi{k} = mid{k}", "else", f"let lo{k} = mid{k}", "end", "end"]
     lines += ["destroy $curplot", "let step = step + 1", "end"]
     lines += [f"echo tap {k} $&dc{k}" for k in taps]
+    if not timing:
+        return "\n".join(lines)
 
     # decision time
     lines += [f"let level{k} = {TAPS[k]:.3f} + (lo{k} + hi{k})/2" for k in taps]
@@ -152,7 +154,7 @@ def threshold(trials, half):
     return (max(zeros) + min(ones)) / 2
 
 
-def figures(text):
+def figures(text, timing=True):
     """Offset and decision time of every tap, in mV and ns, from the log of one run."""
     match = re.search(r"(?m)^half\s+(\S+)\s*$", text)
     if not match:
@@ -168,6 +170,9 @@ def figures(text):
         except BenchError as error:
             raise BenchError(f"tap {k}: {error}") from None
         result[f"offset_t{k}_mv"] = (threshold_volts + TAPS[k] - taps[k][0][0]) * 1e3
+    result["offset_low_mv"], result["offset_high_mv"] = result["offset_t0_mv"], result["offset_t7_mv"]
+    if not timing:
+        return result
 
     times = records(text, "tdec", 2)
     for k in range(8):
@@ -177,7 +182,6 @@ def figures(text):
         if not (0 < rise < 50e-9 and 0 < fall < 50e-9):
             raise BenchError(f"tap {k}: decision times {rise:.3g} s and {fall:.3g} s are out of range")
         result[f"tdec_t{k}_ns"] = max(rise, fall) * 1e9
-    result["offset_low_mv"], result["offset_high_mv"] = result["offset_t0_mv"], result["offset_t7_mv"]
     result["tdec_low_ns"], result["tdec_high_ns"] = result["tdec_t0_ns"], result["tdec_t7_ns"]
 
     supply = re.search(r"(?m)^supply\s+(\S+)\s+(\S+)\s*$", text)
@@ -204,6 +208,8 @@ def simulate(path):
 def main(arguments):
     """Simulates in $SIGNOFF_DIR, or with --log FILE judges the log of an earlier run."""
     try:
+        # Decision time and supply are rows without mismatch, so a mismatch sample searches only.
+        timing = not os.environ.get("SIGNOFF_SEED")
         if arguments[:1] == ["--log"] and len(arguments) == 2:
             text, trouble = Path(arguments[1]).read_text(errors="replace"), None
         elif not arguments:
@@ -212,13 +218,13 @@ def main(arguments):
             mode = int(float(os.environ.get("SIGNOFF_MODE", "1")))
             stdcells = Path(os.environ["PDK_ROOT"], STDCELLS)
             path = folder / "comp.sp"
-            path.write_text(deck(header, netlist, mode, stdcells))
+            path.write_text(deck(header, netlist, mode, stdcells, timing))
             text, trouble = simulate(path)
         else:
             raise BenchError("usage: python3 -m scripts.comp_bench [--log FILE]")
         # A comparator that never flips also fails its later measures, so the search is judged first.
         try:
-            values = figures(text)
+            values = figures(text, timing)
         except BenchError as error:
             raise BenchError(f"{error}; {trouble}" if trouble else error) from None
         if trouble:

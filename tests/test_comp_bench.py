@@ -158,3 +158,23 @@ def test_simulated_stuck_comparator_fails(tmp_path, monkeypatch, capsys):
     (tmp_path / ".spiceinit").write_text(start + "set num_threads=1\n")
     assert comp_bench.main([]) == 1
     assert "not bracketed" in capsys.readouterr().err
+
+
+def search_only(thresholds):
+    return "".join(line + "\n" for line in log(thresholds).splitlines() if not line.startswith(("tdec", "supply")))
+
+
+def test_mismatch_sample_reads_offsets_alone():
+    found = comp_bench.figures(search_only(THRESHOLDS), timing=False)
+    assert found["offset_t4_mv"] == pytest.approx(15.1, abs=0.5)
+    assert not any(name.startswith(("tdec", "supply")) for name in found)
+
+
+def test_plain_run_without_decision_times_fails():
+    with pytest.raises(BenchError, match="no decision time"):
+        comp_bench.figures(search_only(THRESHOLDS))
+
+
+def test_mismatch_deck_has_no_timing_run():
+    text = comp_bench.deck("header.spice", "cells.spice", 1, "cells.spice", timing=False)
+    assert text.count("\ntran ") == 1 and "meas tran" not in text
