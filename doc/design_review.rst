@@ -149,7 +149,7 @@ while building and simulating.
    * - R15
      - eight sign-off runs stopped with "timestep too small" just after a clock edge
      - serious
-     - latch states set at the operating point, breakpoints every 0.25 ns through the strobe window, reset released in phase 1 (doc/notes/core-convergence_stops.md)
+     - latch states set at the operating point, breakpoints every 0.5 ns through the strobe window and after the falling edge, reset released in phase 1 (doc/notes/core-convergence_stops.md)
      - the whole sign-off with a figure for every row
      - open until the clean-clone sign-off shows every figure
    * - R16

@@ -16,7 +16,7 @@ Each was found by rerunning the failing deck up to the stop with the nodes aroun
 ## Fixes
 
 - The harness sets the flash outputs low at the operating point (`.ic`), a state that the first strobe overwrites.
-- Four pulse sources on nodes of their own put breakpoints every 0.25 ns from 1 to 4.75 ns after each rising CLK edge, so the strobe is never taken in one long step. Their corners are clear of the clock's own by at least 0.7 ns.
+- Pulse sources on nodes of their own put breakpoints every 0.5 ns from 1 to 8.5 ns after each rising CLK edge, where the strobe and the regeneration fall at every corner, and from 0.5 to 4 ns after each falling edge, where phase 2 opens and the DAC code moves. The strobe is never taken in one long step. Their corners are clear of the clock's own by at least 0.5 ns. They were 0.25 ns apart at first, which cost 14% more iterations for no change of x1 or x2 beyond 0.002 mV (doc/notes/core-simulation_time.md). A slow_cold DC run that stopped 1.46 ns after a falling edge led to the second window.
 - Reset is released in phase 1 (doc/notes/core-simulation_time.md).
 
 With these, the wide DC runs at typical that had stopped at 430 ns and 1.65 us ran all 132 cycles. The frozen latch is not fixed yet: it needs the truncation control to see the latch nodes, or comparators whose input is not kicked across the threshold while they decide (doc/notes/flash8-input_kick.md).

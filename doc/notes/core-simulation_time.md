@@ -2,40 +2,52 @@
 
 ## Where the time goes
 
-A whole-circuit run spends about 85% of its CPU in device evaluation ("Matrix load time" in ngspice's `acct` statistics). The core holds 903 sg13_lv transistors, each a PSP model compiled through OSDI, so a Newton iteration costs 8 to 14 ms on this machine, depending on how many other runs share it. The cost of a cycle is therefore set by the Newton iterations that it needs, and that count is what the runs below compare.
+A whole-circuit run spends 85 to 90% of its CPU in device evaluation ("Matrix load time" in ngspice's `acct` statistics). The core holds 877 sg13_lv transistors (adc_loop 501, the two flashes 376), each a PSP model compiled through OSDI, so a Newton iteration costs 9 to 14 ms on this machine (a 2.0 GHz Xeon), depending on how many other runs share it. Matrix factoring and solving take under 10%, so KLU changes little. The cost of a cycle is therefore the Newton iterations that it needs times the transistor count.
 
-Six-cycle runs of benches/dc.sp (typ, wide, vin = 0.3, logic in d_cosim) were taken through `signoff sim` and rerun by hand with `.options acct` and `rusage all`:
+Six-cycle runs of benches/dc.sp (typ, wide, vin = 0.3, logic in d_cosim) were taken through `signoff sim` and rerun by hand with `.options acct` and `rusage all`.
 
 | run | iterations | accepted points | rejected points |
 |---|---|---|---|
 | reference: reltol 1e-4, chgtol 0.01 pC, step T/200 | 34,724 | 7,910 | 2,868 |
-| decks before: reltol 1e-3, chgtol 0.3 pC, step T/50 | 5,843 | 1,004 | 242 |
+| decks of the first cut: reltol 1e-3, chgtol 0.3 pC, step T/50 | 5,843 | 1,004 | 242 |
 | the same, truncation tolerance 7 | 4,290 | 595 | 57 |
-| the same, step T/25 (the decks now) | 3,744 | 460 | 57 |
-| the same, step T/10 | 3,525 | 397 | 57 |
-| the same, step T/4 | 3,537 | 386 | 57 |
-| tolerance 7, chgtol 1 pC | 3,375 | 514 | 4 |
-| tolerance 7, reltol 2e-3 | stops at 185 ns | | |
+| the same, step T/25 | 3,744 | 460 | 57 |
+| the same, breakpoints every 0.25 ns through the strobe window and 0.5 ns after the falling edge (runs b0 and base) | 4,861 | 1,232 | 11 |
+| breakpoints every 0.5 ns in both windows, the decks now (run g05) | 4,279 | 1,024 | 10 |
 
-- ngspice silently cuts its truncation-error tolerance (trtol) from 7 to 1 whenever an XSPICE device is in the circuit ("Reducing trtol to 1 for xspice 'A' devices" in every log), so the earlier attempt with trtol 20 changed nothing. The control variable `xtrtol` keeps the default. It is set once, in the `[spice] init` of signoff/inuflashmod.toml.
-- Each point near a clock edge takes about ten Newton iterations, against two or three in the settled part of a cycle. The same runs without the integrators, the quantizer or the logic showed that the clock generator's chain of kit cells sets most of this: clkgen with the DAC gates and bias alone took 3,168 iterations where the whole core took 4,038 (trtol 7, step T/50, logic replaced by fixed codes). Replacing its delay cells by plain buffers saved only 14%.
-- ngspice's OSDI interface evaluates every device at the last Newton iterate and has no predictor for the first iteration of a new time point (osdiload.c in ngspice's source, read for this note), unlike the built-in models. Each point on a moving node therefore starts from the previous point's solution.
+The decks now need about 690 iterations a cycle, 6 to 10 s of CPU. With the 0.25 ns breakpoints the same run cost 10.0 s a cycle at typical, 11.5 at slow_cold, 7.7 at fast_hot, 8.6 at slow_hot and 9.3 in the narrow mode at typical (runs b0, b_slow_cold, b_fast_hot, b_slow_hot, b_narrow, taken side by side on a loaded machine, operating point included).
 
-## Accuracy of the options
+## What sets the iterations
 
-Each option was checked on x1 and x2, sampled just before every rising CLK edge, against the reference run. The loop takes a different code as soon as a sample sits close to a comparator threshold, so the comparison stops at the first cycle where the codes differ.
+- Without strobe breakpoints a cycle has about 73 accepted points, about 50 of them in the 6 ns after the two clock edges and one every 3.3 ns (the step limit) elsewhere, at 7.7 iterations a point on average (run noguide). ngspice's OSDI interface evaluates every device at the last Newton iterate and has no predictor for the first iteration of a new time point (osdiload.c in ngspice's source), unlike the built-in models, so a point on a moving node starts from the previous point's solution.
+- ngspice silently cuts its truncation-error tolerance (trtol) from 7 to 1 whenever an XSPICE device is in the circuit. The control variable `xtrtol` keeps the default; it is set once, in the `[spice] init` of signoff/inuflashmod.toml.
+- The edges are not one block's. The clock generator with the DAC gates and bias alone (199 transistors) took 3,853 iterations, the whole core 3,658 (no strobe breakpoints, run sclk against noguide). The whole core with clkgen replaced by ideal pulse sources took 3,457 (run noclk_ng). Each of the phases, the DAC switching, the charge transfer and the comparators' regeneration needs about the same points, and they fall in the same windows.
+- The breakpoints that keep the strobe from being taken in one long step (doc/notes/core-convergence_stops.md) cost points: after each, ngspice restarts at a tenth of the gap to the next. At 0.5 ns apart they cost 14% fewer iterations than at 0.25 ns, and x1 and x2 moved by at most 0.002 mV.
 
-| run | largest x1 change, mV | largest x2 change, mV |
+## Attempts on the cost
+
+Each row is one six-cycle run against the decks of its time, at typical in the wide mode.
+
+| change | iterations | effect |
 |---|---|---|
-| decks before | 0.005 | 0.062 |
-| truncation tolerance 7 | 0.009 | 0.029 |
-| tolerance 7, step T/25 | 0.022 | 0.084 |
-| tolerance 7, step T/10 | 0.103 | 0.388 |
-| tolerance 7, step T/4 | 0.242 | 0.661 |
-| tolerance 7, chgtol 1 pC | 0.029 | 0.105 |
+| trapezoidal integration | 4,750 against 4,861 | -2%, but x2 moved by 0.16 mV |
+| trapezoidal integration with 0.5 ns breakpoints | 4,176 against 4,279 | -2%, x2 moved by 0.16 mV |
+| truncation tolerance 20 | 4,681 against 4,861 | -4% |
+| reltol 2e-3 | 4,115 against 4,279 | -4%; stopped at 185 ns with the earlier breakpoints |
+| chgtol 1 pC | 4,111 against 4,279 | -4%; x2 moved by 0.105 mV earlier |
+| KLU | 4,279 against 4,279 | 0, and 2% less CPU |
+| abstol 1 nA | 4,768 against 4,861 | -2% |
+| device bypass | 3,658 against 3,658 | none: the OSDI devices ignore it |
+| backward Euler (maxord 1) | 7,748 against 3,658 | +112% |
+| vntol 0.1 mV with abstol 1 nA | stopped at 22 ns | |
+| no strobe breakpoints | 3,658 against 4,861 | -25%, but a run stops at the strobe |
+| clkgen's delay cells as buffers | 3,191 against 3,711 (clkgen alone) | -14% on the clock generator only |
+| clkgen's feedback RC as ideal parts | 3,589 against 3,711 (clkgen alone) | -3% |
 
-The decks take tolerance 7 and a step of T/25, which stay within 0.1 mV. The earlier reset release in the middle of phase 2 made the first step depend on the exact integration of a charge transfer, by 0.3 to 1 mV between option sets, so reset is now released in phase 1, while int1 only samples.
+The accuracy of each option set was checked on x1 and x2, sampled 0.2 ns before every rising CLK edge, against the decks' run. The loop takes a different code as soon as a sample sits close to a comparator threshold, so the comparison stops at the first cycle where the codes differ. An earlier series against a reference run at reltol 1e-4 and step T/200 put the decks of the first cut within 0.005 mV on x1 and 0.062 mV on x2, truncation tolerance 7 within 0.009 and 0.029 mV, and the step of T/25 within 0.022 and 0.084 mV.
 
 ## Result
 
-With trtol 7 and a step of T/25 a cycle needs about 570 Newton iterations, against about 890 before, 36% fewer. The breakpoints through the strobe window (doc/notes/core-convergence_stops.md) add about 10%. At 8 to 14 ms an iteration that is 5 to 9 s of CPU a cycle, still above the 3 s that CI's budget needs. The whole-circuit cost of each run in a sign-off is printed by `python3 -m scripts.sim_cost`, which .ci/run calls.
+A cycle needs about 690 Newton iterations, against about 890 in the first cut. At 9 to 14 ms an iteration that is 7 to 10 s of CPU, and none of the options above, nor an ideal clock, brings it near the 3 s that a 180 CPU-min CI needs. The rest would have to come from fewer transistors switching at each edge or from a simulator with a predictor for OSDI devices. The item stays open as ci_budget in signoff/pending. The whole-circuit cost of each run in a sign-off is printed by `python3 -m scripts.sim_cost`, which .ci/run calls.
+
+The comparator bench's mismatch samples run the offset search alone, since the decision time and supply rows are judged on the run without mismatch. In the log of one sample of run c0 (typ, narrow mode, 31 runs in 11 minutes) the search took 10.3 s of analysis and the decision-time run 7.6 s, so a sample now costs a little over half of what it did.
