@@ -7,7 +7,7 @@ from scripts.comp_bench import (OVERDRIVE, PERIOD, SOURCE_OHMS, STDCELLS, STROBE
                                 BenchError, ladder_lines, records, simulate, threshold)
 
 BRACKET = 0.08      # first trials at -80 mV and +80 mV around the tap
-STEPS = 11          # bisection steps, 0.08 mV final bracket
+STEPS = 9           # bisection steps, 0.31 mV final bracket
 REFERENCE_OHMS = 10  # reference buffers, as in the whole-circuit harness
 # The flash input drives eight comparators, so it takes the integrator output's model from
 # benches/quant.sp: 200 ohm with 0.5 pF. Through 200 ohm alone the strobe kick of all eight

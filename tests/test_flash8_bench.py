@@ -40,7 +40,7 @@ def ladder_log(errors=(0.0,) * 8, low=0.4005, high=0.7995):
 def test_known_offsets():
     found = flash8_bench.figures(main_log())
     for k, threshold in enumerate(THRESHOLDS):
-        assert found[f"offset_t{k}_mv"] == pytest.approx(threshold * 1e3, abs=0.1)
+        assert found[f"offset_t{k}_mv"] == pytest.approx(threshold * 1e3, abs=1e3 * flash8_bench.BRACKET / 2 ** flash8_bench.STEPS)
 
 
 def test_offset_is_taken_from_the_tap_node():
