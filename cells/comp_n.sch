@@ -12,12 +12,12 @@ C {iopin.sym} -400 -80 0 0 {name=p5 lab=VDDA}
 C {iopin.sym} -400 -50 0 0 {name=p6 lab=VSSA}
 C {iopin.sym} -400 -20 0 0 {name=p7 lab=VDDD}
 C {iopin.sym} -400 10 0 0 {name=p8 lab=VSSD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M0 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=STB}
 C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=VSSA}
-T {tail, narrow so the pair runs at low overdrive and little kickback} -60 45 0 0 0.2 0.2 {}
+T {tail, long so the pair stays saturated at ff, 1.32 V and 105 C} -60 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -150 -150 0 0 {name=M1 l=0.5u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -130 -180 0 1 {name=l5 sig_type=std_logic lab=XP}
 C {lab_pin.sym} -170 -150 0 0 {name=l6 sig_type=std_logic lab=VIN}

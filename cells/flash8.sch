@@ -67,16 +67,16 @@ C {lab_pin.sym} -100 280 0 0 {name=l24 sig_type=std_logic lab=VSSA}
 C {sg13g2_pr/cap_cmim.sym} -100 150 0 0 {name=C1 model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
 C {lab_pin.sym} -100 120 0 0 {name=l25 sig_type=std_logic lab=T1}
 C {lab_pin.sym} -100 180 0 0 {name=l26 sig_type=std_logic lab=VSSA}
-C {sg13g2_pr/cap_cmim.sym} -100 50 0 0 {name=C2 model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -100 50 0 0 {name=C2 model=cap_cmim w=12u l=21.4u m=1 spiceprefix=X}
 C {lab_pin.sym} -100 20 0 0 {name=l27 sig_type=std_logic lab=T2}
 C {lab_pin.sym} -100 80 0 0 {name=l28 sig_type=std_logic lab=VSSA}
-C {sg13g2_pr/cap_cmim.sym} -100 -50 0 0 {name=C3 model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -100 -50 0 0 {name=C3 model=cap_cmim w=12u l=21.4u m=1 spiceprefix=X}
 C {lab_pin.sym} -100 -80 0 0 {name=l29 sig_type=std_logic lab=T3}
 C {lab_pin.sym} -100 -20 0 0 {name=l30 sig_type=std_logic lab=VSSA}
-C {sg13g2_pr/cap_cmim.sym} -100 -150 0 0 {name=C4 model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -100 -150 0 0 {name=C4 model=cap_cmim w=12u l=21.4u m=1 spiceprefix=X}
 C {lab_pin.sym} -100 -180 0 0 {name=l31 sig_type=std_logic lab=T4}
 C {lab_pin.sym} -100 -120 0 0 {name=l32 sig_type=std_logic lab=VSSA}
-C {sg13g2_pr/cap_cmim.sym} -100 -250 0 0 {name=C5 model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -100 -250 0 0 {name=C5 model=cap_cmim w=12u l=21.4u m=1 spiceprefix=X}
 C {lab_pin.sym} -100 -280 0 0 {name=l33 sig_type=std_logic lab=T5}
 C {lab_pin.sym} -100 -220 0 0 {name=l34 sig_type=std_logic lab=VSSA}
 C {sg13g2_pr/cap_cmim.sym} -100 -350 0 0 {name=C6 model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
@@ -86,6 +86,7 @@ C {sg13g2_pr/cap_cmim.sym} -100 -450 0 0 {name=C7 model=cap_cmim w=12u l=12u m=1
 C {lab_pin.sym} -100 -480 0 0 {name=l37 sig_type=std_logic lab=T7}
 C {lab_pin.sym} -100 -420 0 0 {name=l38 sig_type=std_logic lab=VSSA}
 T {tap capacitors, about 0.2 pF, hold each tap within a few mV of the strobe kick} -40 280 0 0 0.2 0.2 {}
+T {C2 to C5 about 0.38 pF, as 16 x 16 um in area but narrow enough for the column, because the kick at the middle taps is largest after a common-mode step} -40 300 0 0 0.2 0.2 {}
 T {ladder unit, every segment the same; the end segments are two units in parallel} -420 400 0 0 0.2 0.2 {}
 T {rppd 1 x 3.6 um, about 1 kOhm, 50 uA from the references per string} -420 420 0 0 0.2 0.2 {}
 C {cells/comp_p.sym} 200 -400 0 0 {name=x0}

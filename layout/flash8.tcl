@@ -710,24 +710,17 @@ proc ladder_segments {} {
     return [list $segments $size]
 }
 
-proc capacitor_size {} {
-    dict for {name item} [elements flash8] {
-        if {[dict get $item model] eq "cap_cmim"} {
-            set params [dict get $item params]
-            return [list [microns [dict get $params w]] [microns [dict get $params l]]]
-        }
-    }
-    error "flash8 has no tap capacitor"
-}
-
-# tap capacitor of each tap
+# tap capacitor of each tap, {w l}
 proc capacitors {} {
     set found [dict create]
     dict for {name item} [elements flash8] {
         if {[dict get $item model] eq "cap_cmim"} {
-            dict set found [lindex [dict get $item nodes] 0] [lindex [dict get $item nodes] 1]
+            set params [dict get $item params]
+            dict set found [lindex [dict get $item nodes] 0] \
+                [list [microns [dict get $params w]] [microns [dict get $params l]]]
         }
     }
+    if {[dict size $found] == 0} {error "flash8 has no tap capacitor"}
     return $found
 }
 
@@ -772,11 +765,23 @@ set resistor [magic::gencell_makecell sg13g2::rppd {*}[sg13g2::rppd_check [dict 
     [list w [lindex $unit 0] l [lindex $unit 1] nx $units m 1 guard 1 bar 0 doports 0]]]]
 set resistor_shapes [cell_shapes $resistor]
 lassign [bounds $resistor_shapes] rx1 ry1 rx2 ry2
-lassign [capacitor_size] cap_w cap_l
-set capacitor [magic::gencell_makecell sg13g2::cap_cmim {*}[sg13g2::cap_cmim_check [dict merge [sg13g2::cap_cmim_defaults] \
-    [list w $cap_w l $cap_l doports 0]]]]
-set cap_shapes [cell_shapes $capacitor]
-lassign [bounds $cap_shapes] cx1 cy1 cx2 cy2
+# One cell for each capacitor size. The capacitors share their bottom edge, and the VSSA
+# rail runs over the tallest, so a shorter one's bottom plate is extended to the rail.
+set cap_nets [capacitors]
+set cap_cells [dict create]
+set cy1 0
+set cy2 0
+foreach size [lsort -unique [dict values $cap_nets]] {
+    lassign $size cap_w cap_l
+    set cell [magic::gencell_makecell sg13g2::cap_cmim {*}[sg13g2::cap_cmim_check [dict merge [sg13g2::cap_cmim_defaults] \
+        [list w $cap_w l $cap_l doports 0]]]]
+    set box [bounds [cell_shapes $cell]]
+    if {[lindex $box 2] > $column_pitch / 2.0 - 0.6} {error "a $cap_w um wide capacitor does not fit the column"}
+    dict set cap_cells $size [list $cell $box]
+    set cy1 [expr {min($cy1, [lindex $box 1])}]
+    set cy2 [expr {max($cy2, [lindex $box 3] - [lindex $box 1])}]
+}
+set cy2 [expr {$cy1 + $cy2}]
 
 set ladder_nets [list VREFN]
 foreach segment $segments {lappend ladder_nets [lindex $segment 1]}
@@ -847,15 +852,22 @@ rect m1 0 [expr {$stdcell_y + $stdcell_height - 0.2}] 0.4 [expr {$stdcell_y + $s
 port_label VDDD m1 0.2 [expr {$stdcell_y + $stdcell_height}]
 
 # TAP CAPACITORS
-# top plates on TopMetal1 to a Metal5 island on the tap's spine, end columns' tied to VSSA
-set cap_nets [capacitors]
+# top plates on TopMetal1 to a Metal5 island on the tap's spine, end columns' like their
+# neighbours' and tied to VSSA
 set tap_columns [dict create]
 set index 0
 foreach entry $columns {
     lassign $entry circuit dummy rename
     set centre [expr {($index + 0.5) * $column_pitch}]
     set spine [expr {$dummy ? $centre + 2 * $pitch : [dict get $tap_spines [dict get $rename VREF]]}]
-    place $capacitor cap$index $centre $cap_y
+    set neighbour [lindex $columns [expr {$index == 0 ? 1 : $dummy ? $index - 1 : $index}] 2]
+    lassign [dict get $cap_cells [dict get $cap_nets [dict get $neighbour VREF]]] cell box
+    lassign $box bx1 by1 bx2 by2
+    set y [expr {$cap_y + $cy1 - $by1}]
+    place $cell cap$index $centre $y
+    if {$y + $by2 < $rail_low + 0.5} {
+        rect m5 [expr {$centre + $bx1}] [expr {$y + $by2 - 0.5}] [expr {$centre + $bx2}] [expr {$rail_low + 0.5}]
+    }
     set tab_x1 [expr {$spine - 0.82}]
     set tab_x2 [expr {$spine + 0.82}]
     rect m6 $tab_x1 [expr {$island_y - 0.82}] $tab_x2 [expr {$cap_y + $cy1 + 2.0}]
