@@ -16,19 +16,19 @@ C {sg13g2_stdcells/sg13g2_inv_1.sym} -200 400 0 0 {name=x0 VDD=VDDD VSS=VSSD pre
 C {lab_pin.sym} -240 400 0 0 {name=l1 sig_type=std_logic lab=STB}
 C {lab_pin.sym} -160 400 0 1 {name=l2 sig_type=std_logic lab=STBB}
 T {strobe inverted for the PMOS tail and resets} -260 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M0 l=0.4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M0 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l3 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} -20 0 0 0 {name=l4 sig_type=std_logic lab=STBB}
 C {lab_pin.sym} 20 30 0 1 {name=l5 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 20 0 0 1 {name=l6 sig_type=std_logic lab=VDDA}
-T {tail, narrow and long so the pair stays saturated at ff, 1.32 V and 105 C} -60 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -150 -150 0 0 {name=M1 l=0.35u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {tail, long so the pair stays saturated at fast_hot, wide enough to decide within 5 ns at slow_cold} -60 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -150 -150 0 0 {name=M1 l=0.35u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -130 -180 0 1 {name=l7 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} -170 -150 0 0 {name=l8 sig_type=std_logic lab=VIN}
 C {lab_pin.sym} -130 -120 0 1 {name=l9 sig_type=std_logic lab=XP}
 C {lab_pin.sym} -130 -150 0 1 {name=l10 sig_type=std_logic lab=VDDA}
-T {input pair, same area as before but wider for gm at the lower tail current} -210 -105 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 150 -150 0 0 {name=M2 l=0.35u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {input pair, short and wide for gm at low overdrive, area for offset} -210 -105 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 150 -150 0 0 {name=M2 l=0.35u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 170 -180 0 1 {name=l11 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 130 -150 0 0 {name=l12 sig_type=std_logic lab=VREF}
 C {lab_pin.sym} 170 -120 0 1 {name=l13 sig_type=std_logic lab=XN}
