@@ -17,7 +17,7 @@ TRIAL_NS = 8        # a trial reads Q this long after its strobe
 
 # Ladder as drawn in flash8. The bench joins two strings at every tap, as the quantizer does.
 LADDER_UNIT = "w=1e-6 l=3.6e-6"
-TAP_CAP = "w=12e-6 l=12e-6"
+TAP_CAPS = ["w=12e-6 l=12e-6"] * 2 + ["w=12e-6 l=21.4e-6"] * 4 + ["w=12e-6 l=12e-6"] * 2  # as drawn in flash8
 SOURCE_OHMS = 200   # driver of each comparator input, an integrator output at high frequency
 
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -38,7 +38,7 @@ def ladder_lines():
             for unit in range(units):
                 lines.append(f"XR{string}{index}_{unit} {low} {high} vssa rppd {LADDER_UNIT} m=1 b=0")
         for k in range(8):
-            lines.append(f"XC{string}{k} tap{k} vssa cap_cmim {TAP_CAP} m=1")
+            lines.append(f"XC{string}{k} tap{k} vssa cap_cmim {TAP_CAPS[k]} m=1")
     return lines
 
 
