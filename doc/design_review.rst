@@ -209,9 +209,9 @@ while building and simulating.
    * - S3
      - the strobe kicks the flash input that all eight comparators share by 80 to 150 mV, so the extracted thresholds sit 2 to 70 mV above their taps and a comparator can decide while its input crosses the tap
      - serious
-     - none yet; a smaller input pair, neutralisation or a lower int2 output impedance in phase 1 are the candidates
+     - longer comparator tails that draw less current at the strobe (doc/notes/comp-fast_hot_offset.md) brought the extracted thresholds at typical to -0.5 to 24.3 mV from their taps; neutralisation or a lower int2 output impedance in phase 1 remain for the rest
      - flash8 bench offsets, cm_step and the whole-circuit rows
-     - open, listed
+     - open, listed with the layout item
    * - S4
      - after a supply ramp the CMFB node needed about twenty cycles to settle, so the narrow mode left reset with its common mode 58 to 84 mV off VCM
      - serious

@@ -32,7 +32,7 @@ We measured this on the comparators alone at fast_hot, with the input 5 mV from 
 
 ## Results
 
-Runs in /work/main/runs/hc, narrow mode, on the schematic unless stated. In the sign-off run of the drawn core, DRC and LVS are clean.
+Runs in runs/hc, narrow mode, on the schematic unless stated. In the sign-off run of the drawn core, DRC and LVS are clean.
 
 | row | run | result | limit |
 |---|---|---|---|
@@ -49,4 +49,4 @@ The runs of the first attempt are kept in first_fix (comp_fh0, comp_fh1, q0, q0_
 
 With the lower tail currents the extracted core's systematic offsets at typical in the wide mode fell to between -0.5 and 24.3 mV over the eight taps, from the 12.8 to 59.4 mV of an earlier commit in flash8-input_kick.md.
 
-The comp bench still models every tap with a 12 x 12 um capacitor. Its offset rows sit at T0 and T1, which keep that size.
+The comparator bench's ladder now takes the same tap capacitors as flash8.

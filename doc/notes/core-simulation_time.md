@@ -51,3 +51,8 @@ The accuracy of each option set was checked on x1 and x2, sampled 0.2 ns before 
 A cycle needs about 690 Newton iterations, against about 890 in the first cut. At 9 to 14 ms an iteration that is 7 to 10 s of CPU, and none of the options above, nor an ideal clock, brings it near the 3 s that a 180 CPU-min CI needs. The rest would have to come from fewer transistors switching at each edge or from a simulator with a predictor for OSDI devices. The item stays open as ci_budget in signoff/pending. The whole-circuit cost of each run in a sign-off is printed by `python3 -m scripts.sim_cost`, which .ci/run calls.
 
 The comparator bench's mismatch samples run the offset search alone, since the decision time and supply rows are judged on the run without mismatch. In the log of one sample of run c0 (typ, narrow mode, 31 runs in 11 minutes) the search took 10.3 s of analysis and the decision-time run 7.6 s, so a sample now costs a little over half of what it did.
+
+The supply bench runs the logic as the kit's transistors, 2,635 in all, and costs about 42 s a cycle (1,111 iterations a cycle at 38 ms, run v_idd24). It now runs 24 cycles and averages the last 16, which read 667.4 uA at typical in the wide mode against 669.8 uA for the last 32 of 48 cycles (run v_idd), at half the CPU.
+
+The extracted quantizer would add 184 transistors and 2,066 capacitors to the whole circuit. A six-cycle DC run with flash8's layout took 74.6 s against 57.7 s on the schematic, side by side (runs lay/b2 and lay/s2), 3% more iterations at 26% more CPU each. The models configuration therefore does not take the layout yet (the layout item in signoff/pending).
+

@@ -20,3 +20,5 @@ VIN drives the gates of all eight comparators, and each tap only one. When the s
 ## Fix
 
 The bench models the flash input as benches/quant.sp models the int2 output, 200 ohm with a 0.5 pF cap_cmim, and searches ±80 mV around each tap, so that every threshold is found and the decision time is taken at 5 mV on either side of it. The offsets themselves are a design matter for the comparators and the int2 output stage, and stay open: a smaller NMOS input pair, a lower tail current at the top taps, or a lower int2 output impedance in phase 1 would each reduce the kick. The difference code cancels only the part that both flashes share.
+
+The longer comparator tails of doc/notes/comp-fast_hot_offset.md draw less current in the first fraction of a nanosecond after the strobe, and with them the extracted thresholds at typical in the wide mode lie -0.5 to 24.3 mV from their taps (runs/hc signoff_flash8.log). The rest of the kick stays open.
