@@ -209,7 +209,7 @@ while building and simulating.
    * - S3
      - the strobe kicks the flash input that all eight comparators share by 80 to 150 mV, so the extracted thresholds sit 2 to 70 mV above their taps and a comparator can decide while its input crosses the tap
      - serious
-     - longer comparator tails that draw less current at the strobe (doc/notes/comp-fast_hot_offset.md) brought the extracted thresholds at typical to -0.5 to 24.3 mV from their taps; neutralisation or a lower int2 output impedance in phase 1 remain for the rest
+     - longer comparator tails that draw less current at the strobe (doc/notes/comp-fast_hot_offset.md) brought the extracted thresholds to 0.1 to 24.5 mV above their taps over the corners, from 2 to 70 mV; neutralisation or a lower int2 output impedance in phase 1 remain for the rest
      - flash8 bench offsets, cm_step and the whole-circuit rows
      - open, listed with the layout item
    * - S4

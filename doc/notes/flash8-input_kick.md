@@ -21,4 +21,13 @@ VIN drives the gates of all eight comparators, and each tap only one. When the s
 
 The bench models the flash input as benches/quant.sp models the int2 output, 200 ohm with a 0.5 pF cap_cmim, and searches ±80 mV around each tap, so that every threshold is found and the decision time is taken at 5 mV on either side of it. The offsets themselves are a design matter for the comparators and the int2 output stage, and stay open: a smaller NMOS input pair, a lower tail current at the top taps, or a lower int2 output impedance in phase 1 would each reduce the kick. The difference code cancels only the part that both flashes share.
 
-The longer comparator tails of doc/notes/comp-fast_hot_offset.md draw less current in the first fraction of a nanosecond after the strobe, and with them the extracted thresholds at typical in the wide mode lie -0.5 to 24.3 mV from their taps (runs/hc signoff_flash8.log). The rest of the kick stays open.
+The longer comparator tails of doc/notes/comp-fast_hot_offset.md draw less current in the first fraction of a nanosecond after the strobe, and with them the extracted thresholds lie above their taps by these amounts (clean-clone sign-off of signoff/flash8.toml, the same in both modes):
+
+| tap (V) | 0.425 | 0.475 | 0.525 | 0.575 | 0.625 | 0.675 | 0.725 | 0.775 |
+|---|---|---|---|---|---|---|---|---|
+| typ (mV) | 4.0 | 5.2 | 1.7 | 1.9 | 5.0 | 9.0 | 13.6 | 24.5 |
+| slow_cold (mV) | 1.2 | 1.1 | 0.1 | 0.7 | 4.0 | 8.3 | 13.2 | 24.1 |
+| slow_hot (mV) | 2.8 | 2.4 | 1.4 | 1.3 | 2.8 | 5.5 | 9.2 | 16.6 |
+| fast_hot (mV) | 6.7 | 9.5 | 2.6 | 1.3 | 3.7 | 7.8 | 13.0 | 23.3 |
+
+The rest of the kick, which grows toward the top taps, stays open.
