@@ -47,86 +47,106 @@ later.
 
 ![sine bench at typical](doc/sine_typ_wide.png)
 
-The plot is the sine bench at typical in the wide mode (`signoff sim
-signoff/inuflashmod.toml sine --corner typ --at mode=1`, with the decks'
-earlier chgtol of 0.1 pC), drawn by `scripts/plot_sine.py`.
+The plot is the sine bench at typical in the wide mode from the clean-clone
+sign-off below (0.1243 %FS), drawn by `scripts/plot_sine.py`.
 
 ## Results
 
-Each figure names the run that made it. "schematic" means the transistor
-netlists from the xschem schematics and the hand-written SPICE above them, with
-estimated wire loads; nothing is extracted yet.
-
-The figures below come from `bash .ci/run` on a clean clone of commit 1c10699
-(the sign-off run's spec/values.csv). Each is the worst over the corners, modes
-and inputs that its row names, and every one is on the schematic. The
-project's own rows for clkgen, bias and the DAC unit are in
-`signoff/benches/support.toml`, and all of them were met in the same run.
+The figures come from `bash .ci/run` on a clean clone of commit 894fafd with
+an empty HOME (spec/values.csv of each sign-off). Each is the worst over the
+corners, modes and inputs that its row names. "schematic" means the transistor
+netlists from the xschem schematics and the hand-written SPICE above them,
+with estimated wire loads; "extracted" means the drawn flash8 core with its
+extracted devices and capacitances. The models configuration ended SIGNOFF
+FAIL in that run, because two narrow-mode runs stopped with "timestep too
+small" and left their rows without a figure; both rows are now listed in
+`signoff/pending` (doc/notes/core-convergence_stops.md). The flash8
+configuration ended SIGNOFF PASS.
 
 | row | limit | worst figure | where | source |
 |---|---|---|---|---|
-| sine_wide | <= 1 %FS | 0.1476 %FS | slow_hot mode=1 | schematic |
-| sine_narrow | <= 1 %FS | 0.1152 %FS | typ mode=0 | schematic |
-| dc_mean_wide | <= 1 %FS | 0.2604 %FS | typ mode=1 vin=-0.5 | schematic |
-| dc_mean_narrow | <= 1 %FS | not measured | | see signoff/pending |
-| agree_wide | <= 0.5 %FS | not measured | | see signoff/pending |
-| agree_narrow | <= 0.5 %FS | not measured | | see signoff/pending |
-| cm_step | <= 1 codes | not measured | | see signoff/pending |
-| comp_offset_low | <= 4 mV | 6.978 mV | fast_hot mode=0, sigma of 30 samples | schematic |
-| comp_offset_high | <= 4 mV | 3.44 mV | slow_hot mode=0, sigma of 30 samples | schematic |
-| comp_tdec_low | <= 5 ns | 2.737 ns | slow_hot mode=0 | schematic |
-| comp_tdec_high | <= 5 ns | 1.433 ns | slow_hot mode=1 | schematic |
-| settle_int1_wide | <= 35 ns | 25.91 ns | slow_hot mode=1 | schematic |
-| settle_int2_wide | <= 35 ns | 28.89 ns | slow_cold mode=1 | schematic |
-| settle_int1_narrow | <= 140 ns | 76.84 ns | slow_hot mode=0 | schematic |
-| settle_int2_narrow | <= 140 ns | 51.39 ns | slow_hot mode=0 | schematic |
-| idd_wide | <= 1000 uA | not measured | | see signoff/pending |
-| idd_narrow | <= 350 uA | not measured | | see signoff/pending |
-| model_sndr_wide | >= 72 dB | not measured | | see signoff/pending |
-| model_sndr_narrow | >= 72 dB | not measured | | see signoff/pending |
-| model_cm_wide | <= 1 dB | not measured | | see signoff/pending |
-| model_cm_narrow | <= 1 dB | not measured | | see signoff/pending |
-| stretch_sndr_narrow | >= 80 dB | not measured | | see signoff/pending |
-| stretch_noise (stretch) | <= 20 uVrms | 636.9 uVrms | fast_hot | schematic |
-| stab_ota1 | >= 60 deg | 63.3 deg | fast_hot mode=1 temp=-40 | schematic |
-| stab_ota2 | >= 60 deg | 70.96 deg | fast_hot mode=0 temp=-40 | schematic |
-| stab_ota1_cm | >= 45 deg | 57.72 deg | slow_cold mode=1 temp=-40 | schematic |
-| stab_ota2_cm | >= 45 deg | 66.57 deg | slow_cold mode=1 temp=-40 | schematic |
-| logic_bench | <= 0 checks | not measured | | see signoff/pending |
-| logic_reset | <= 0 bits | not measured | | see signoff/pending |
-| flow_setup | >= 0 ns | not measured | | see signoff/pending |
-| flow_hold | >= 0 ns | not measured | | see signoff/pending |
-| flow_route | <= 0 violations | not measured | | see signoff/pending |
-| comp_offset_t1 | <= 4 mV | 4.386 mV | fast_hot mode=0, sigma of 30 samples | schematic |
-| comp_offset_t2 | <= 4 mV | 2.498 mV | slow_hot mode=0, sigma of 30 samples | schematic |
-| comp_tdec_t1 | <= 5 ns | 3.136 ns | slow_cold mode=1 | schematic |
-| comp_tdec_t2 | <= 5 ns | 1.361 ns | slow_hot mode=1 | schematic |
+| sine_wide | <= 1 %FS | 0.1459 %FS | slow_cold mode=1 | schematic |
+| sine_narrow | <= 1 %FS | no figure, the run stopped | typ mode=0 | see signoff/pending |
+| dc_mean_wide | <= 1 %FS | 0.5208 %FS | slow_hot mode=1 vin=-0.5 | schematic |
+| dc_mean_narrow | <= 1 %FS | 0.2604 %FS | typ mode=0 vin=-0.5 | schematic |
+| agree_wide, agree_narrow | <= 0.5 %FS | not measured | | the model is not built yet |
+| cm_step | <= 1 codes | 0 codes at all 24 points | | schematic |
+| comp_offset_low | <= 4 mV | 3.695 mV | fast_hot mode=0, sigma of 30 samples | schematic |
+| comp_offset_high | <= 4 mV | 2.633 mV | slow_hot mode=0, sigma of 30 samples | schematic |
+| comp_offset_t1 | <= 4 mV | 2.307 mV | fast_hot mode=0, sigma of 30 samples | schematic |
+| comp_offset_t2 | <= 4 mV | 2.196 mV | slow_hot mode=0, sigma of 30 samples | schematic |
+| comp_tdec_low | <= 5 ns | 3.083 ns | slow_hot mode=0 | schematic |
+| comp_tdec_high | <= 5 ns | 2.277 ns | slow_hot mode=0 | schematic |
+| comp_tdec_t1 | <= 5 ns | 3.302 ns | slow_hot mode=0 | schematic |
+| comp_tdec_t2 | <= 5 ns | 2.269 ns | slow_hot mode=0 | schematic |
+| flash8_tdec | <= 5 ns | 4.034 ns | slow_cold mode=0 | extracted |
+| settle_int1_wide | <= 35 ns | 31.36 ns | slow_cold mode=1 | schematic |
+| settle_int2_wide | <= 35 ns | 27.42 ns | slow_cold mode=1 | schematic |
+| settle_int1_narrow | <= 140 ns | 86.23 ns | slow_hot mode=0 | schematic |
+| settle_int2_narrow | <= 140 ns | 51.8 ns | slow_hot mode=0 | schematic |
+| idd_wide | <= 1000 uA | 669.1 uA | typ mode=1 | schematic |
+| idd_narrow | <= 350 uA | no figure, the run stopped | typ mode=0 | see signoff/pending |
+| startup | <= 50 mV | 28.22 mV | slow_cold mode=1 | schematic |
+| startup_reset_diff (project) | <= 10 mV | 0.0035 mV | slow_cold mode=1 | schematic |
+| stab_ota1 | >= 60 deg | 67.7 deg | fast_hot mode=0 temp=105 | schematic |
+| stab_ota2 | >= 60 deg | 70.74 deg | fast_hot mode=0 temp=-40 | schematic |
+| stab_ota1_cm | >= 45 deg | 78.49 deg | slow_cold mode=1 temp=-40 | schematic |
+| stab_ota2_cm | >= 45 deg | 66.87 deg | slow_cold mode=1 temp=-40 | schematic |
+| stretch_noise (stretch) | <= 20 uVrms | 22.9 uVrms | slow_hot | schematic |
+| model_*, stretch_sndr_narrow | | not measured | | the model is not built yet |
+| logic_bench, logic_reset | | not measured | | the logic bench is not built yet |
+| flow_setup, flow_hold, flow_route | | not measured | | the flow is not built yet |
 
-Eight runs of that sign-off stopped with "timestep too small" a few hundred
-picoseconds after a clock edge (the narrow DC runs at typical, two quantizer
-runs and both supply runs), so their rows have no figure yet
-(doc/notes/core-convergence_stops.md). These rows, the rows that are not met,
-and the parts of the specification that are not built yet are listed in
-`signoff/pending`, which CI prints.
+The SNDR rows need at most 35 uVrms of circuit noise in band with 300 fF of
+DAC mismatch. The noise bench's worst estimate is the 22.9 uVrms above, which
+misses only the stretch goal. The project's own rows for clkgen, bias and the DAC unit are in
+`signoff/benches/support.toml`, and all of them were met in the same run, the
+closest being clkgen_gap_min at 1.115 ns (at least 1.0, fast_hot) and
+clkgen_idd_wide at 48.27 uA (at most 50, typical).
+
+Rows (1) to (3) still run on the schematic quantizer: the extracted core would
+cost the whole-circuit runs 29% more CPU, which CI cannot take yet. The blocks
+were also run once at the crossings of the specification's ranges that no
+locked corner covers (doc/notes/core-crossed_corners.md). Every row was met
+there, except the clock generator's supply rows, which hold at typical alone.
+
+## Drawn core
+
+`layout/flash8.tcl` draws flash8 in Magic from the kit's device generators and
+standard cells, and `make layout` writes build/layout/flash8.gds.
+`signoff/flash8.toml` signs it off on its own.
+
+![flash8 layout](doc/flash8_layout.png)
+
+| item | figure |
+|---|---|
+| area | 13,849 um2 |
+| DRC, LVS | clean, match |
+| slowest decision, extracted (flash8_tdec) | 4.034 ns at slow_cold, limit 5 ns |
+| threshold above its tap, extracted | 0.1 to 24.5 mV over the corners, largest at the top tap |
+| tap error of the drawn ladder | below 0.001 mV |
+| layout fault (an open tap) | caught by LVS |
+
+The thresholds sit above their taps because the strobe kicks the input that
+all eight comparators share (doc/notes/flash8-input_kick.md).
 
 ## Use
 
 On a fresh machine of this kind (the EDA tools and the PDK come with the
-image), from the project's root. `.ci/run` installs the Python packages into
-build/venv; the two make targets want them on the path, from that folder or
-from `pip install -r requirements.txt`.
+image), from the project's root. Both commands make their own Python
+environment in build/venv.
 
 ```
 bash .ci/run                       # install, build, test, sign off (the CI job)
-make all sine-plot                 # the whole circuit at typical, with a plot of code against input
 make test                          # the project's own tests
+make all sine-plot                 # the whole circuit at typical, with a plot of code against input
 ```
 
 `signoff` is a tool that the project needs (`signoff help`). It judges the
 project's benches against the locked limits in
-`signoff/inuflashmod.limits.toml`, and its last line is the verdict. Only
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
-on the pending list.
+`signoff/inuflashmod.limits.toml` and `signoff/flash8.limits.toml`, and its
+last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means
+that everything that failed is on the pending list.
 
 ## Layout of the project
 
@@ -135,19 +155,29 @@ on the pending list.
 | cells/*.sch | leaf cells in xschem: ota, comp_n, comp_p, flash8, dac_unit, clkgen, bias |
 | cells/*.spice | integrator (int1, int2), quantizer and adc_core, hand-written SPICE |
 | rtl/dcmr.sv | ones counts, difference, dithered requantizer, LFSR, DAC code, DOUT |
+| layout/ | the Magic script of flash8 and its KLayout helpers |
 | benches/ | ngspice decks for signoff, with the d_cosim harness of the logic |
 | scripts/ | measurement code in Python, tested under tests/ |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
+| tests/ | tests of the scripts, their cases, and the planted faults |
+| signoff/ | sign-off configurations, the locked limits and the pending list |
 | doc/ | design review table and design notes |
 
 ## Simulation cost
 
-A whole-circuit cycle costs 55 s of CPU at reltol 1e-4, 13.9 s (wide) and
-15.0 s (narrow) at reltol 1e-3 and chgtol 0.1 pC, and 7.3 s (wide, with ten runs sharing the eight cores) at the
-tolerances that the decks now use, from 16-cycle runs at typical
-(doc/notes/core-simulation_time.md). The
-core holds 903 transistors. The locked rows need about 3000 cycles of the
-whole circuit, so CI needs far more than the 240 CPU-min that the plan
-allowed. The clean-clone run of `.ci/run` on this
-8-core machine took 65 minutes of wall time, 3892 s of it in `signoff run`.
-On a 2-core machine it would not finish within CI's 120 minutes.
+The whole circuit holds 877 transistors, each a PSP model through OSDI, and a
+cycle needs about 700 Newton iterations. In the clean-clone run above a
+whole-circuit cycle cost 7.84 s of CPU on average (373 CPU-min over 2,854
+cycles), printed by `python3 -m scripts.sim_cost`:
+
+| bench | corner | mode | s a cycle |
+|---|---|---|---|
+| sine | typ, slow_cold, slow_hot, fast_hot | wide | 7.74, 8.21, 7.95, 7.79 |
+| dc | typ, slow_cold, slow_hot, fast_hot | wide | 7.9 to 8.2, 7.4 to 7.6, 7.0 to 7.4, 6.6 to 8.1 |
+| dc | typ | narrow | 7.9 to 8.3 |
+| idd, logic as transistors | typ | wide | 35.3 |
+
+The whole `.ci/run` took 580 CPU-min and 87 minutes on this 8-core machine,
+against the 180 CPU-min that would let a 2-core machine land it within CI's
+120 minutes. The options, breakpoints and circuit subsets that were tried are
+in doc/notes/core-simulation_time.md; the gap stays open as ci_budget in
+`signoff/pending`.
