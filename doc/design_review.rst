@@ -151,7 +151,7 @@ while building and simulating.
      - serious
      - latch states set at the operating point, breakpoints every 0.5 ns through the strobe window and after the falling edge, reset released in phase 1 (doc/notes/core-convergence_stops.md)
      - the whole sign-off with a figure for every row
-     - open until the clean-clone sign-off shows every figure
+     - open: 28 of 30 whole-circuit runs ran through in the clean-clone sign-off of 894fafd, and the two narrow runs at typical that stopped are listed
    * - R16
      - every whole-circuit run warned that the rsil straps at the OTA outputs exceed the kit's current density
      - minor

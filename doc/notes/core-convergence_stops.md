@@ -20,3 +20,14 @@ Each was found by rerunning the failing deck up to the stop with the nodes aroun
 - Reset is released in phase 1 (doc/notes/core-simulation_time.md).
 
 With these, the wide DC runs at typical that had stopped at 430 ns and 1.65 us ran all 132 cycles. The frozen latch is not fixed yet: it needs the truncation control to see the latch nodes, or comparators whose input is not kicked across the threshold while they decide (doc/notes/flash8-input_kick.md).
+
+## Stops in the clean-clone sign-off of commit 894fafd
+
+With the breakpoints 0.5 ns apart, 28 of the 30 whole-circuit runs ran through, and the quantizer bench, which now has the same breakpoints, ran all 24 points. Two narrow-mode runs at typical stopped:
+
+- **sine, narrow.** The run stopped 3.59 ns after the rising edge of cycle 104 with a step of 1.6e-20 s, "cause unrecorded". A rerun of the same deck with the flash nodes saved stopped at the same time. The strobe had risen at 2.5 to 2.9 ns and kicked x2n from 0.746 V to 0.633 V, 8 mV above the 0.625 V tap, while the comparator at that tap regenerated and x2n recovered upward through its threshold. The last steps were 30 and 60 ps after the breakpoint at 3.5 ns. This is the kicked, near-metastable decision of the frozen latch above, met this time by a failed Newton step instead of a frozen midpoint.
+- **idd, narrow.** The run with the logic as transistors stopped 4.2 ns after the rising edge of cycle 7, at node vrefp, with the same step.
+
+Both rows are listed in signoff/pending. The cure at the cause is a smaller kick on the shared flash input (doc/notes/flash8-input_kick.md).
+
+The same two decks with the earlier breakpoints, every 0.25 ns from 1 to 4.75 ns after the rising edge and every 0.5 ns on to 8.5 ns, both ran through (runs stop/sine_typ_mode_0 and stop/idd_typ_mode_0): the narrow sine run gave 0.0937 %FS and the narrow supply run 181.9 uA. Going back to that spacing costs the 14% that the wider spacing saved, and every other run has to be shown to run through with it in a whole sign-off before the two rows leave the list.
