@@ -40,8 +40,8 @@ Iref vbench iref 5u
 * regenerate. ngspice shortens its step at each breakpoint, so the regeneration is
 * never taken in one long step. A long step there failed Newton and ended the run
 * with "timestep too small". Breakpoints 0.25 ns apart cost 14% more Newton
-* iterations for no change of x1 or x2 beyond 0.002 mV, but two narrow runs stopped
-* at this spacing and ran through at that one (doc/notes/core-convergence_stops.md).
+* iterations for no change of x1 or x2 beyond 0.002 mV, but two narrow runs that
+* stopped at 0.5 ns ran through at 0.25 ns (doc/notes/core-convergence_stops.md).
 Vguide0 guide0 0 pulse(0 1 {tfirst + 1n} 0.5n 0.5n 0.5n {period})
 Rguide0 guide0 0 1k
 Vguide1 guide1 0 pulse(0 1 {tfirst + 3n} 0.5n 0.5n 0.5n {period})
