@@ -15,9 +15,9 @@ OVERDRIVE = 0.005
 STROBE_AT = 1e-9    # first strobe edge in every run
 TRIAL_NS = 8        # a trial reads Q this long after its strobe
 
-# Ladder as drawn in flash8. The bench joins two strings at every tap, as the quantizer does.
-LADDER_UNIT = "w=1e-6 l=3.6e-6"
-TAP_CAPS = ["w=12e-6 l=12e-6"] * 2 + ["w=12e-6 l=21.4e-6"] * 4 + ["w=12e-6 l=12e-6"] * 2  # as drawn in flash8
+# The ladder is flash8's own, read from its schematic netlist. The bench joins two strings
+# at every tap, as the quantizer does.
+FLASH8_SCHEMATIC = Path("build/netlist/flash8.spice")
 SOURCE_OHMS = 200   # driver of each comparator input, an integrator output at high frequency
 
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -30,16 +30,24 @@ class BenchError(Exception):
 # DECK
 
 def ladder_lines():
-    lines = []
-    for string in "ab":
-        nodes = ["refn"] + [f"tap{k}" for k in range(8)] + ["refp"]
-        for index, (low, high) in enumerate(zip(nodes, nodes[1:])):
-            units = 2 if index in (0, 8) else 1    # the end segments are R/2, two units in parallel
-            for unit in range(units):
-                lines.append(f"XR{string}{index}_{unit} {low} {high} vssa rppd {LADDER_UNIT} m=1 b=0")
-        for k in range(8):
-            lines.append(f"XC{string}{k} tap{k} vssa cap_cmim {TAP_CAPS[k]} m=1")
-    return lines
+    """Two copies of flash8's resistor string and tap capacitors, as strings a and b."""
+    try:
+        text = FLASH8_SCHEMATIC.read_text()
+    except OSError as error:
+        raise BenchError(f"no flash8 netlist for the ladder: {error}") from None
+    names = {"VREFN": "refn", "VREFP": "refp", "VSSA": "vssa", **{f"T{k}": f"tap{k}" for k in range(8)}}
+    parts = []
+    for line in text.splitlines():
+        words = line.split()
+        model = next((word for word in words[1:] if word in ("rppd", "cap_cmim")), None)
+        if model and words[0][:2].upper() in ("XR", "XC"):
+            at = words.index(model)
+            parts.append((words[0][:2].upper(), words[0][2:], [names.get(node.upper()) for node in words[1:at]], words[at:]))
+    taps = {nodes[0] for kind, _, nodes, _ in parts if kind == "XC"}
+    if sum(kind == "XR" for kind, *_ in parts) < 9 or taps != {f"tap{k}" for k in range(8)} or any(None in nodes for *_, nodes, _ in parts):
+        raise BenchError(f"{FLASH8_SCHEMATIC} has no ladder of rppd units and eight tap capacitors")
+    return [f"{kind}{string}{index} {' '.join(nodes)} {' '.join(rest)}"
+            for string in "ab" for kind, index, nodes, rest in parts]
 
 
 def input_sources(k, period):

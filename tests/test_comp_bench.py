@@ -178,3 +178,24 @@ def test_plain_run_without_decision_times_fails():
 def test_mismatch_deck_has_no_timing_run():
     text = comp_bench.deck("header.spice", "cells.spice", 1, "cells.spice", timing=False)
     assert text.count("\ntran ") == 1 and "meas tran" not in text
+
+
+def test_ladder_follows_the_flash8_netlist():
+    lines = comp_bench.ladder_lines()
+    assert "XCa3 tap3 vssa cap_cmim w=12u l=21.4u m=1" in lines
+    assert "XCb0 tap0 vssa cap_cmim w=12u l=12u m=1" in lines
+    assert sum(line.startswith("XRa") for line in lines) == 11
+
+
+def test_missing_flash8_netlist_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(comp_bench, "FLASH8_SCHEMATIC", tmp_path / "flash8.spice")
+    with pytest.raises(BenchError, match="no flash8 netlist"):
+        comp_bench.ladder_lines()
+
+
+def test_netlist_without_a_ladder_fails(monkeypatch, tmp_path):
+    netlist = tmp_path / "flash8.spice"
+    netlist.write_text("XC0 T0 VSSA cap_cmim w=12u l=12u m=1\n")
+    monkeypatch.setattr(comp_bench, "FLASH8_SCHEMATIC", netlist)
+    with pytest.raises(BenchError, match="no ladder"):
+        comp_bench.ladder_lines()
