@@ -26,21 +26,10 @@ RCLK clk_s clk 50
 xclk clk p1 p1b p1a p1ab p2 p2b p2a p2ab stb vddd 0 clkgen
 
 * STROBE WINDOW
-* Breakpoints every 0.5 ns through each strobe and each opening of phase 2, as in the
-* whole-circuit harness. Without them a narrow run stopped with "timestep too small"
-* 3 ns after a rising edge, in clkgen's OR gate.
-Vguide0 guide0 0 pulse(0 1 {start + 1n} 0.5n 0.5n 0.5n {per})
-Rguide0 guide0 0 1k
-Vguide1 guide1 0 pulse(0 1 {start + 3n} 0.5n 0.5n 0.5n {per})
-Rguide1 guide1 0 1k
-Vguide2 guide2 0 pulse(0 1 {start + 5n} 0.5n 0.5n 0.5n {per})
-Rguide2 guide2 0 1k
-Vguide3 guide3 0 pulse(0 1 {start + 7n} 0.5n 0.5n 0.5n {per})
-Rguide3 guide3 0 1k
-Vguide4 guide4 0 pulse(0 1 {start + per/2 + 0.5n} 0.5n 0.5n 0.5n {per})
-Rguide4 guide4 0 1k
-Vguide5 guide5 0 pulse(0 1 {start + per/2 + 2.5n} 0.5n 0.5n 0.5n {per})
-Rguide5 guide5 0 1k
+* Without these breakpoints a narrow run stopped with "timestep too small" 3 ns after
+* a rising edge, in clkgen's OR gate.
+.param tfirst={start} period={per}
+.include strobe_window.spice
 
 * INPUT
 * The integrator output is modelled as 200 ohm with 0.5 pF. Each flash input takes the
