@@ -49,4 +49,4 @@ The runs of the first attempt are kept in first_fix (comp_fh0, comp_fh1, q0, q0_
 
 With the lower tail currents the extracted core's systematic offsets at typical in the wide mode fell to between -0.5 and 24.3 mV over the eight taps, from the 12.8 to 59.4 mV of an earlier commit in flash8-input_kick.md.
 
-The comparator bench's ladder now takes the same tap capacitors as flash8.
+The comparator bench kept a copy of the ladder's sizes, so its middle taps still had 12 x 12 um capacitors after this change. It now reads the resistors and tap capacitors from flash8's schematic netlist, and gave the same offsets and decision times as before at typical.

@@ -23,7 +23,7 @@ With these, the wide DC runs at typical that had stopped at 430 ns and 1.65 us r
 
 ## Stops in the clean-clone sign-off of commit 894fafd
 
-With the breakpoints 0.5 ns apart, 28 of the 30 whole-circuit runs ran through, and the quantizer bench, which now has the same breakpoints, ran all 24 points. Two narrow-mode runs at typical stopped:
+With the breakpoints 0.5 ns apart, 28 of the 30 whole-circuit runs ran through, and the quantizer bench, ran all 24 points. The quantizer bench had no breakpoints before, and one of its narrow runs at typical stopped 3 ns after a rising edge with Newton failing in clkgen's OR gate. It now includes the harness's breakpoint sources (benches/strobe_window.spice), and all six typical points ran through. Two narrow-mode runs at typical stopped:
 
 - **sine, narrow.** The run stopped 3.59 ns after the rising edge of cycle 104 with a step of 1.6e-20 s, "cause unrecorded". A rerun of the same deck with the flash nodes saved stopped at the same time. The strobe had risen at 2.5 to 2.9 ns and kicked x2n from 0.746 V to 0.633 V, 8 mV above the 0.625 V tap, while the comparator at that tap regenerated and x2n recovered upward through its threshold. The last steps were 30 and 60 ps after the breakpoint at 3.5 ns. This is the kicked, near-metastable decision of the frozen latch above, met this time by a failed Newton step instead of a frozen midpoint.
 - **idd, narrow.** The run with the logic as transistors stopped 4.2 ns after the rising edge of cycle 7, at node vrefp, with the same step.

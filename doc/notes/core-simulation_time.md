@@ -48,6 +48,8 @@ The accuracy of each option set was checked on x1 and x2, sampled 0.2 ns before 
 
 ## Result
 
+The CI of the commits before this round did not finish within its 7200 s.
+
 A cycle needs about 690 Newton iterations, against about 890 in the first cut. At 9 to 14 ms an iteration that is 7 to 10 s of CPU, and none of the options above, nor an ideal clock, brings it near the 3 s that a 180 CPU-min CI needs. The rest would have to come from fewer transistors switching at each edge or from a simulator with a predictor for OSDI devices. The item stays open as ci_budget in signoff/pending. The whole-circuit cost of each run in a sign-off is printed by `python3 -m scripts.sim_cost`, which .ci/run calls.
 
 The comparator bench's mismatch samples run the offset search alone, since the decision time and supply rows are judged on the run without mismatch. In the log of one sample of run c0 (typ, narrow mode, 31 runs in 11 minutes) the search took 10.3 s of analysis and the decision-time run 7.6 s, so a sample now costs a little over half of what it did.
