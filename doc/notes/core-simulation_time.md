@@ -15,7 +15,7 @@ Six-cycle runs of benches/dc.sp (typ, wide, vin = 0.3, logic in d_cosim) were ta
 | the same, breakpoints every 0.25 ns through the strobe window and 0.5 ns after the falling edge (runs b0 and base) | 4,861 | 1,232 | 11 |
 | breakpoints every 0.5 ns in both windows, the decks now (run g05) | 4,279 | 1,024 | 10 |
 
-The decks now need about 690 iterations a cycle, 6 to 10 s of CPU. With the 0.25 ns breakpoints the same run cost 10.0 s a cycle at typical, 11.5 at slow_cold, 7.7 at fast_hot, 8.6 at slow_hot and 9.3 in the narrow mode at typical (runs b0, b_slow_cold, b_fast_hot, b_slow_hot, b_narrow, taken side by side on a loaded machine, operating point included).
+A profile of a two-cycle run (`perf record`, run s26/prof) put 50% of the CPU in the PSP library, 12% in its calls to pow, log and exp, and 27% in ngspice itself. The decks now need about 690 iterations a cycle, 6 to 10 s of CPU. With the 0.25 ns breakpoints the same run cost 10.0 s a cycle at typical, 11.5 at slow_cold, 7.7 at fast_hot, 8.6 at slow_hot and 9.3 in the narrow mode at typical (runs b0, b_slow_cold, b_fast_hot, b_slow_hot, b_narrow, taken side by side on a loaded machine, operating point included).
 
 ## What sets the iterations
 
@@ -43,6 +43,7 @@ Each row is one six-cycle run against the decks of its time, at typical in the w
 | no strobe breakpoints | 3,658 against 4,861 | -25%, but a run stops at the strobe |
 | clkgen's delay cells as buffers | 3,191 against 3,711 (clkgen alone) | -14% on the clock generator only |
 | clkgen's feedback RC as ideal parts | 3,589 against 3,711 (clkgen alone) | -3% |
+| PSP103 compiled again by OpenVAF from the kit's Verilog-A, for a generic x86-64, for x86-64-v3 and for this CPU | 15.3, 16.2 and 16.4 s against 15.6 s for the kit's library (two cycles, 1,479 iterations each, runs s26/o_*) | none; the kit's library is already built for a generic CPU |
 
 The accuracy of each option set was checked on x1 and x2, sampled 0.2 ns before every rising CLK edge, against the decks' run. The loop takes a different code as soon as a sample sits close to a comparator threshold, so the comparison stops at the first cycle where the codes differ. An earlier series against a reference run at reltol 1e-4 and step T/200 put the decks of the first cut within 0.005 mV on x1 and 0.062 mV on x2, truncation tolerance 7 within 0.009 and 0.029 mV, and the step of T/25 within 0.022 and 0.084 mV.
 
