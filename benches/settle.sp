@@ -156,7 +156,7 @@ xw_x2n x2n 0 cparasitic C=25f
 + v(xint1.sump)=0.6 v(xint1.sumn)=0.6 v(xint2.sump)=0.6 v(xint2.sumn)=0.6
 + v(xint1.xota.cmc)=0.33 v(xint2.xota.cmc)=0.33
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 acct
 .save v(x1p) v(x1n) v(x2p) v(x2n) v(period)
 
 * MEASUREMENT
@@ -337,5 +337,6 @@ end
 
 print int1_ns
 print int2_ns
+rusage all
 .endc
 .end

@@ -193,7 +193,7 @@ iin_x21 0 x21.x2n dc 0 ac 0
 
 * The operating point needs its first Newton pass from the nodesets above. Without it
 * gmin stepping fails at slow_cold in the wide mode, so noopiter is switched off here.
-.options method=gear reltol=1e-4 noopiter=0
+.options method=gear reltol=1e-4 noopiter=0 acct
 
 .control
 * OPERATING POINT
@@ -468,5 +468,6 @@ let ota2_pm_deg = vecmin(margins)
 compose margins values $&ota2_cm_phase2_pm $&ota2_cm_phase1_pm
 let ota2_cm_pm_deg = vecmin(margins)
 print ota1_pm_deg ota2_pm_deg ota1_cm_pm_deg ota2_cm_pm_deg
+rusage all
 .endc
 .end
