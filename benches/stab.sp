@@ -14,15 +14,16 @@ loop gain and phase margin of both OTAs, differential and common mode
 
 .param vdd=1.2 vddd=1.2 mode=1
 
-* Each OTA is held static in phase 2 (integrating code 4) and in phase 1 (holding
-* while int2 samples x1), one case each, with its real capacitors and loads. The
-* quantizer stays in its precharge state.
+* Each OTA is held static with its real capacitors and loads, in phase 2 (integrating
+* code 4) and in phase 1 (holding while int2 samples x1). The phase sources drive the
+* switches and DAC gates of both cases and are altered between the sweeps, so that each
+* case is built once. The quantizer stays in its precharge state.
 *
 * DC paths for the operating point only, each through 1 TH: the summing nodes to VCM
 * with the outputs' differential fed back, as the charge on Cs and Cf holds them, and
 * each CMFB node to the voltage that its switched capacitors settle it to.
 
-.subckt ota1_phase2 vdda vddd vrefp vrefn vcm mode
+.subckt ota1_loop vdda vddd vrefp vrefn vcm mode p1 p1b p2 p2b
 von on 0 {vddd}
 voff off 0 0
 iref 0 iref 5u
@@ -31,12 +32,12 @@ vinp inp_src 0 0.6
 vinn inn_src 0 0.6
 rinp inp_src inp 50
 rinn inn_src inn 50
-xint1 inp inn x1p x1n vrefp vrefn vcm ib1 off on off on off on on off on off
-+ on on on on off off off off off off off off on on on on
-+ off off off off on on on on on on on on off off off off vdda 0 int1
-xint2 x1p x1n x2p x2n vrefp vrefn vcm ib2 off on off on off on on off on off
-+ on on on on off off off off off off off off on on on on
-+ off off off off on on on on on on on on off off off off vdda 0 int2
+xint1 inp inn x1p x1n vrefp vrefn vcm ib1 off on p1 p1b p1 p1b p2 p2b p2 p2b
++ p2 p2 p2 p2 off off off off p2b p2b p2b p2b on on on on
++ off off off off p2 p2 p2 p2 on on on on p2b p2b p2b p2b vdda 0 int1
+xint2 x1p x1n x2p x2n vrefp vrefn vcm ib2 off on p1 p1b p1 p1b p2 p2b p2 p2b
++ p2 p2 p2 p2 off off off off p2b p2b p2b p2b on on on on
++ off off off off p2 p2 p2 p2 on on on on p2b p2b p2b p2b vdda 0 int2
 xw_x1p x1p 0 cparasitic C=15f
 xw_x1n x1n 0 cparasitic C=15f
 xcx2p x2p 0 cparasitic C=0.2p
@@ -53,42 +54,9 @@ lsp_xint2 sdcp_xint2 xint2.sump 1T
 lsn_xint2 sdcn_xint2 xint2.sumn 1T
 ecm_xint2 cmdc_xint2 0 vol='v(xint2.xota.vr) + (v(x2p) + v(x2n))/2 - v(vcm)'
 lcm_xint2 cmdc_xint2 xint2.xota.cmc 1T
-.ends ota1_phase2
+.ends ota1_loop
 
-.subckt ota1_phase1 vdda vddd vrefp vrefn vcm mode
-von on 0 {vddd}
-voff off 0 0
-iref 0 iref 5u
-xbias iref mode ib1 ib2 vdda 0 bias
-vinp inp_src 0 0.6
-vinn inn_src 0 0.6
-rinp inp_src inp 50
-rinn inn_src inn 50
-xint1 inp inn x1p x1n vrefp vrefn vcm ib1 off on on off on off off on off on
-+ off off off off off off off off on on on on on on on on
-+ off off off off off off off off on on on on on on on on vdda 0 int1
-xint2 x1p x1n x2p x2n vrefp vrefn vcm ib2 off on on off on off off on off on
-+ off off off off off off off off on on on on on on on on
-+ off off off off off off off off on on on on on on on on vdda 0 int2
-xw_x1p x1p 0 cparasitic C=15f
-xw_x1n x1n 0 cparasitic C=15f
-xcx2p x2p 0 cparasitic C=0.2p
-xcx2n x2n 0 cparasitic C=0.2p
-esp_xint1 sdcp_xint1 0 vol='v(vcm) + (v(x1n) - v(x1p))/2'
-esn_xint1 sdcn_xint1 0 vol='v(vcm) + (v(x1p) - v(x1n))/2'
-lsp_xint1 sdcp_xint1 xint1.sump 1T
-lsn_xint1 sdcn_xint1 xint1.sumn 1T
-ecm_xint1 cmdc_xint1 0 vol='v(xint1.xota.vr) + (v(x1p) + v(x1n))/2 - v(vcm)'
-lcm_xint1 cmdc_xint1 xint1.xota.cmc 1T
-esp_xint2 sdcp_xint2 0 vol='v(vcm) + (v(x2n) - v(x2p))/2'
-esn_xint2 sdcn_xint2 0 vol='v(vcm) + (v(x2p) - v(x2n))/2'
-lsp_xint2 sdcp_xint2 xint2.sump 1T
-lsn_xint2 sdcn_xint2 xint2.sumn 1T
-ecm_xint2 cmdc_xint2 0 vol='v(xint2.xota.vr) + (v(x2p) + v(x2n))/2 - v(vcm)'
-lcm_xint2 cmdc_xint2 xint2.xota.cmc 1T
-.ends ota1_phase1
-
-.subckt ota2_phase2 vdda vddd vrefp vrefn vcm mode
+.subckt ota2_loop vdda vddd vrefp vrefn vcm mode p1 p1b p2 p2b
 von on 0 {vddd}
 voff off 0 0
 iref 0 iref 5u
@@ -97,9 +65,9 @@ vx1p x1p_src 0 0.6
 vx1n x1n_src 0 0.6
 rx1p x1p_src x1p 1k
 rx1n x1n_src x1n 1k
-xint2 x1p x1n x2p x2n vrefp vrefn vcm ib2 off on off on off on on off on off
-+ on on on on off off off off off off off off on on on on
-+ off off off off on on on on on on on on off off off off vdda 0 int2
+xint2 x1p x1n x2p x2n vrefp vrefn vcm ib2 off on p1 p1b p1 p1b p2 p2b p2 p2b
++ p2 p2 p2 p2 off off off off p2b p2b p2b p2b on on on on
++ off off off off p2 p2 p2 p2 on on on on p2b p2b p2b p2b vdda 0 int2
 xquant x2p x2n vrefp vrefn off dp0 dp1 dp2 dp3 dp4 dp5 dp6 dp7 dn0 dn1 dn2 dn3 dn4 dn5 dn6 dn7
 + vdda 0 vddd 0 quantizer
 xw_x2p x2p 0 cparasitic C=25f
@@ -110,31 +78,7 @@ lsp_xint2 sdcp_xint2 xint2.sump 1T
 lsn_xint2 sdcn_xint2 xint2.sumn 1T
 ecm_xint2 cmdc_xint2 0 vol='v(xint2.xota.vr) + (v(x2p) + v(x2n))/2 - v(vcm)'
 lcm_xint2 cmdc_xint2 xint2.xota.cmc 1T
-.ends ota2_phase2
-
-.subckt ota2_phase1 vdda vddd vrefp vrefn vcm mode
-von on 0 {vddd}
-voff off 0 0
-iref 0 iref 5u
-xbias iref mode ib1 ib2 vdda 0 bias
-vx1p x1p_src 0 0.6
-vx1n x1n_src 0 0.6
-rx1p x1p_src x1p 1k
-rx1n x1n_src x1n 1k
-xint2 x1p x1n x2p x2n vrefp vrefn vcm ib2 off on on off on off off on off on
-+ off off off off off off off off on on on on on on on on
-+ off off off off off off off off on on on on on on on on vdda 0 int2
-xquant x2p x2n vrefp vrefn off dp0 dp1 dp2 dp3 dp4 dp5 dp6 dp7 dn0 dn1 dn2 dn3 dn4 dn5 dn6 dn7
-+ vdda 0 vddd 0 quantizer
-xw_x2p x2p 0 cparasitic C=25f
-xw_x2n x2n 0 cparasitic C=25f
-esp_xint2 sdcp_xint2 0 vol='v(vcm) + (v(x2n) - v(x2p))/2'
-esn_xint2 sdcn_xint2 0 vol='v(vcm) + (v(x2p) - v(x2n))/2'
-lsp_xint2 sdcp_xint2 xint2.sump 1T
-lsn_xint2 sdcn_xint2 xint2.sumn 1T
-ecm_xint2 cmdc_xint2 0 vol='v(xint2.xota.vr) + (v(x2p) + v(x2n))/2 - v(vcm)'
-lcm_xint2 cmdc_xint2 xint2.xota.cmc 1T
-.ends ota2_phase1
+.ends ota2_loop
 
 * SUPPLIES AND REFERENCES
 vdda vdda 0 {vdd}
@@ -144,219 +88,145 @@ vrefn vrefn 0 0.4
 vvcm vcm 0 0.6
 vmode mode 0 {mode*vdd}
 
+* PHASES
+* Phase 2 first, with the DAC at code 4
+vp1 p1 0 0
+vp1b p1b 0 {vddd}
+vp2 p2 0 {vddd}
+vp2b p2b 0 0
+
 * CASES
-x12 vdda vddd vrefp vrefn vcm mode ota1_phase2
-x11 vdda vddd vrefp vrefn vcm mode ota1_phase1
-x22 vdda vddd vrefp vrefn vcm mode ota2_phase2
-x21 vdda vddd vrefp vrefn vcm mode ota2_phase1
+xloop1 vdda vddd vrefp vrefn vcm mode p1 p1b p2 p2b ota1_loop
+xloop2 vdda vddd vrefp vrefn vcm mode p1 p1b p2 p2b ota2_loop
 
 * LOOP PROBES
 * The loops are broken at each OTA's output straps, between the output devices and
 * everything that the outputs drive, CMFB sense capacitors included. The voltage
 * sources across the straps and the currents into the outputs are the two injections
-* of the double-injection method. Their AC values are set per run below.
-vpp_x12 x12.xint1.xota.outpd x12.x1p dc 0 ac 0
-vpn_x12 x12.xint1.xota.outnd x12.x1n dc 0 ac 0
-iip_x12 0 x12.x1p dc 0 ac 0
-iin_x12 0 x12.x1n dc 0 ac 0
-vpp_x11 x11.xint1.xota.outpd x11.x1p dc 0 ac 0
-vpn_x11 x11.xint1.xota.outnd x11.x1n dc 0 ac 0
-iip_x11 0 x11.x1p dc 0 ac 0
-iin_x11 0 x11.x1n dc 0 ac 0
-vpp_x22 x22.xint2.xota.outpd x22.x2p dc 0 ac 0
-vpn_x22 x22.xint2.xota.outnd x22.x2n dc 0 ac 0
-iip_x22 0 x22.x2p dc 0 ac 0
-iin_x22 0 x22.x2n dc 0 ac 0
-vpp_x21 x21.xint2.xota.outpd x21.x2p dc 0 ac 0
-vpn_x21 x21.xint2.xota.outnd x21.x2n dc 0 ac 0
-iip_x21 0 x21.x2p dc 0 ac 0
-iin_x21 0 x21.x2n dc 0 ac 0
+* of the double-injection method. The cases are symmetric, so differential and common-
+* mode signals do not mix, and each sweep measures both loops of an OTA: the first
+* drives the differential voltage and the common-mode current, the second the
+* differential current and the common-mode voltage.
+vpp_ota1 xloop1.xint1.xota.outpd xloop1.x1p dc 0 ac 1
+vpn_ota1 xloop1.xint1.xota.outnd xloop1.x1n dc 0 ac 1 180
+iip_ota1 0 xloop1.x1p dc 0 ac 1
+iin_ota1 0 xloop1.x1n dc 0 ac 1
+vpp_ota2 xloop2.xint2.xota.outpd xloop2.x2p dc 0 ac 1
+vpn_ota2 xloop2.xint2.xota.outnd xloop2.x2n dc 0 ac 1 180
+iip_ota2 0 xloop2.x2p dc 0 ac 1
+iin_ota2 0 xloop2.x2n dc 0 ac 1
 
 * Each comparator latch starts reset, so that the solver need not pick a side.
-.nodeset v(x12.x1p)=0.6 v(x12.x1n)=0.6 v(x12.xint1.xota.cmc)=0.33 v(x12.x2p)=0.6 v(x12.x2n)=0.6
-+ v(x12.xint2.xota.cmc)=0.33 v(x11.x1p)=0.6 v(x11.x1n)=0.6 v(x11.xint1.xota.cmc)=0.33 v(x11.x2p)=0.6
-+ v(x11.x2n)=0.6 v(x11.xint2.xota.cmc)=0.33 v(x22.x2p)=0.6 v(x22.x2n)=0.6 v(x22.xint2.xota.cmc)=0.33
-+ v(x22.dp0)=0 v(x22.dp1)=0 v(x22.dp2)=0 v(x22.dp3)=0 v(x22.dp4)=0
-+ v(x22.dp5)=0 v(x22.dp6)=0 v(x22.dp7)=0 v(x22.xquant.xp.x0.qb)=1 v(x22.xquant.xp.x1.qb)=1
-+ v(x22.xquant.xp.x2.qb)=1 v(x22.xquant.xp.x3.qb)=1 v(x22.xquant.xp.x4.qb)=1 v(x22.xquant.xp.x5.qb)=1 v(x22.xquant.xp.x6.qb)=1
-+ v(x22.xquant.xp.x7.qb)=1 v(x22.dn0)=0 v(x22.dn1)=0 v(x22.dn2)=0 v(x22.dn3)=0
-+ v(x22.dn4)=0 v(x22.dn5)=0 v(x22.dn6)=0 v(x22.dn7)=0 v(x22.xquant.xn.x0.qb)=1
-+ v(x22.xquant.xn.x1.qb)=1 v(x22.xquant.xn.x2.qb)=1 v(x22.xquant.xn.x3.qb)=1 v(x22.xquant.xn.x4.qb)=1 v(x22.xquant.xn.x5.qb)=1
-+ v(x22.xquant.xn.x6.qb)=1 v(x22.xquant.xn.x7.qb)=1 v(x21.x2p)=0.6 v(x21.x2n)=0.6 v(x21.xint2.xota.cmc)=0.33
-+ v(x21.dp0)=0 v(x21.dp1)=0 v(x21.dp2)=0 v(x21.dp3)=0 v(x21.dp4)=0
-+ v(x21.dp5)=0 v(x21.dp6)=0 v(x21.dp7)=0 v(x21.xquant.xp.x0.qb)=1 v(x21.xquant.xp.x1.qb)=1
-+ v(x21.xquant.xp.x2.qb)=1 v(x21.xquant.xp.x3.qb)=1 v(x21.xquant.xp.x4.qb)=1 v(x21.xquant.xp.x5.qb)=1 v(x21.xquant.xp.x6.qb)=1
-+ v(x21.xquant.xp.x7.qb)=1 v(x21.dn0)=0 v(x21.dn1)=0 v(x21.dn2)=0 v(x21.dn3)=0
-+ v(x21.dn4)=0 v(x21.dn5)=0 v(x21.dn6)=0 v(x21.dn7)=0 v(x21.xquant.xn.x0.qb)=1
-+ v(x21.xquant.xn.x1.qb)=1 v(x21.xquant.xn.x2.qb)=1 v(x21.xquant.xn.x3.qb)=1 v(x21.xquant.xn.x4.qb)=1 v(x21.xquant.xn.x5.qb)=1
-+ v(x21.xquant.xn.x6.qb)=1 v(x21.xquant.xn.x7.qb)=1
+.nodeset v(xloop2.dp0)=0 v(xloop2.dp1)=0 v(xloop2.dp2)=0 v(xloop2.dp3)=0 v(xloop2.dp4)=0 v(xloop2.dp5)=0 v(xloop2.dp6)=0 v(xloop2.dp7)=0
++ v(xloop2.xquant.xp.x0.qb)=1 v(xloop2.xquant.xp.x1.qb)=1 v(xloop2.xquant.xp.x2.qb)=1 v(xloop2.xquant.xp.x3.qb)=1 v(xloop2.xquant.xp.x4.qb)=1 v(xloop2.xquant.xp.x5.qb)=1 v(xloop2.xquant.xp.x6.qb)=1 v(xloop2.xquant.xp.x7.qb)=1
++ v(xloop2.dn0)=0 v(xloop2.dn1)=0 v(xloop2.dn2)=0 v(xloop2.dn3)=0 v(xloop2.dn4)=0 v(xloop2.dn5)=0 v(xloop2.dn6)=0 v(xloop2.dn7)=0
++ v(xloop2.xquant.xn.x0.qb)=1 v(xloop2.xquant.xn.x1.qb)=1 v(xloop2.xquant.xn.x2.qb)=1 v(xloop2.xquant.xn.x3.qb)=1 v(xloop2.xquant.xn.x4.qb)=1 v(xloop2.xquant.xn.x5.qb)=1 v(xloop2.xquant.xn.x6.qb)=1 v(xloop2.xquant.xn.x7.qb)=1
+
+* Bias and OTA nodes near their typical values, so that the first Newton pass converges
+* in a few dozen iterations at every corner instead of falling back to gmin stepping,
+* which took about 280 iterations for each operating point.
+.nodeset v(xloop1.x1p)=0.6 v(xloop1.x1n)=0.6 v(xloop1.x2p)=0.6 v(xloop1.x2n)=0.6 v(xloop2.x2p)=0.6 v(xloop2.x2n)=0.6
++ v(xloop1.xint1.xota.cmc)=0.33 v(xloop1.xint2.xota.cmc)=0.33 v(xloop2.xint2.xota.cmc)=0.33
++ v(xloop1.iref)=0.53 v(xloop1.ib1)={vdd-0.55} v(xloop1.ib2)={vdd-0.54} v(xloop2.iref)=0.53 v(xloop2.ib2)={vdd-0.54}
++ v(xloop1.xint1.xota.g)={vdd-0.53} v(xloop1.xint1.xota.vbn)=0.38 v(xloop1.xint1.xota.vr)=0.33 v(xloop1.xint1.xota.tail)=0.26
++ v(xloop1.xint2.xota.g)={vdd-0.53} v(xloop1.xint2.xota.vbn)=0.39 v(xloop1.xint2.xota.vr)=0.35 v(xloop1.xint2.xota.tail)=0.19
++ v(xloop2.xint2.xota.g)={vdd-0.53} v(xloop2.xint2.xota.vbn)=0.39 v(xloop2.xint2.xota.vr)=0.35 v(xloop2.xint2.xota.tail)=0.19
+
+* The comparator tails float in precharge, between the input and its tap or a little
+* above both, and are the slowest nodes for Newton at 105 C.
+.nodeset v(xloop2.xquant.xp.x0.tail)=0.52 v(xloop2.xquant.xp.x1.tail)=0.55 v(xloop2.xquant.xp.x2.tail)=0.63 v(xloop2.xquant.xp.x3.tail)=0.64
++ v(xloop2.xquant.xp.x4.tail)=0.65 v(xloop2.xquant.xp.x5.tail)=0.69 v(xloop2.xquant.xp.x6.tail)=0.73 v(xloop2.xquant.xp.x7.tail)=0.77
+.nodeset v(xloop2.xquant.xn.x0.tail)=0.52 v(xloop2.xquant.xn.x1.tail)=0.55 v(xloop2.xquant.xn.x2.tail)=0.63 v(xloop2.xquant.xn.x3.tail)=0.64
++ v(xloop2.xquant.xn.x4.tail)=0.65 v(xloop2.xquant.xn.x5.tail)=0.69 v(xloop2.xquant.xn.x6.tail)=0.73 v(xloop2.xquant.xn.x7.tail)=0.77
 
 * The operating point needs its first Newton pass from the nodesets above. Without it
-* gmin stepping fails at slow_cold in the wide mode, so noopiter is switched off here.
-.options method=gear reltol=1e-4 noopiter=0 acct
+* gmin stepping fails at slow_cold in the wide mode, so noopiter is switched off here,
+* and the pass gets 200 iterations, as it took up to 150 at 105 C before the tails had
+* nodesets. keepopinfo keeps each sweep's operating point for the common-mode checks.
+.options method=gear reltol=1e-4 noopiter=0 itl1=200 keepopinfo acct
 
 .control
-* OPERATING POINT
-* Every output and summing-node common mode must sit within 20 mV of VCM, or the
-* run is void.
-op
-let cm = abs((v(x12.x1p) + v(x12.x1n))/2 - v(vcm))
-if cm > 0.02
-  echo Error: output common mode of x12.xint1 is $&cm V from VCM
-end
-let cm = abs((v(x12.xint1.sump) + v(x12.xint1.sumn))/2 - v(vcm))
-if cm > 0.02
-  echo Error: input common mode of x12.xint1 is $&cm V from VCM
-end
-let cm = abs((v(x12.x2p) + v(x12.x2n))/2 - v(vcm))
-if cm > 0.02
-  echo Error: output common mode of x12.xint2 is $&cm V from VCM
-end
-let cm = abs((v(x12.xint2.sump) + v(x12.xint2.sumn))/2 - v(vcm))
-if cm > 0.02
-  echo Error: input common mode of x12.xint2 is $&cm V from VCM
-end
-let cm = abs((v(x11.x1p) + v(x11.x1n))/2 - v(vcm))
-if cm > 0.02
-  echo Error: output common mode of x11.xint1 is $&cm V from VCM
-end
-let cm = abs((v(x11.xint1.sump) + v(x11.xint1.sumn))/2 - v(vcm))
-if cm > 0.02
-  echo Error: input common mode of x11.xint1 is $&cm V from VCM
-end
-let cm = abs((v(x11.x2p) + v(x11.x2n))/2 - v(vcm))
-if cm > 0.02
-  echo Error: output common mode of x11.xint2 is $&cm V from VCM
-end
-let cm = abs((v(x11.xint2.sump) + v(x11.xint2.sumn))/2 - v(vcm))
-if cm > 0.02
-  echo Error: input common mode of x11.xint2 is $&cm V from VCM
-end
-let cm = abs((v(x22.x2p) + v(x22.x2n))/2 - v(vcm))
-if cm > 0.02
-  echo Error: output common mode of x22.xint2 is $&cm V from VCM
-end
-let cm = abs((v(x22.xint2.sump) + v(x22.xint2.sumn))/2 - v(vcm))
-if cm > 0.02
-  echo Error: input common mode of x22.xint2 is $&cm V from VCM
-end
-let cm = abs((v(x21.x2p) + v(x21.x2n))/2 - v(vcm))
-if cm > 0.02
-  echo Error: output common mode of x21.xint2 is $&cm V from VCM
-end
-let cm = abs((v(x21.xint2.sump) + v(x21.xint2.sumn))/2 - v(vcm))
-if cm > 0.02
-  echo Error: input common mode of x21.xint2 is $&cm V from VCM
-end
+* SWEEPS
+* ac1 and ac2 in phase 2, ac3 and ac4 in phase 1
+ac dec 20 1k 3g
+alter @vpn_ota1[acphase] = 0
+alter @iin_ota1[acphase] = 180
+alter @vpn_ota2[acphase] = 0
+alter @iin_ota2[acphase] = 180
+ac dec 20 1k 3g
+alter @vpn_ota1[acphase] = 180
+alter @iin_ota1[acphase] = 0
+alter @vpn_ota2[acphase] = 180
+alter @iin_ota2[acphase] = 0
+let on = op1.v(vddd)
+alter vp1 dc = $&on
+alter vp1b dc = 0
+alter vp2 dc = 0
+alter vp2b dc = $&on
+ac dec 20 1k 3g
+alter @vpn_ota1[acphase] = 0
+alter @iin_ota1[acphase] = 180
+alter @vpn_ota2[acphase] = 0
+alter @iin_ota2[acphase] = 180
+ac dec 20 1k 3g
 
-* INJECTIONS
-* ac1 and ac2 are the differential voltage and current runs, ac3 and ac4 the common-mode ones.
-alter @vpp_x12[acmag] = 1
-alter @vpn_x12[acmag] = 1
-alter @vpn_x12[acphase] = 180
-alter @iip_x12[acmag] = 0
-alter @iin_x12[acmag] = 0
-alter @iin_x12[acphase] = 180
-alter @vpp_x11[acmag] = 1
-alter @vpn_x11[acmag] = 1
-alter @vpn_x11[acphase] = 180
-alter @iip_x11[acmag] = 0
-alter @iin_x11[acmag] = 0
-alter @iin_x11[acphase] = 180
-alter @vpp_x22[acmag] = 1
-alter @vpn_x22[acmag] = 1
-alter @vpn_x22[acphase] = 180
-alter @iip_x22[acmag] = 0
-alter @iin_x22[acmag] = 0
-alter @iin_x22[acphase] = 180
-alter @vpp_x21[acmag] = 1
-alter @vpn_x21[acmag] = 1
-alter @vpn_x21[acphase] = 180
-alter @iip_x21[acmag] = 0
-alter @iin_x21[acmag] = 0
-alter @iin_x21[acphase] = 180
-ac dec 20 1k 3g
-alter @vpp_x12[acmag] = 0
-alter @vpn_x12[acmag] = 0
-alter @vpn_x12[acphase] = 180
-alter @iip_x12[acmag] = 1
-alter @iin_x12[acmag] = 1
-alter @iin_x12[acphase] = 180
-alter @vpp_x11[acmag] = 0
-alter @vpn_x11[acmag] = 0
-alter @vpn_x11[acphase] = 180
-alter @iip_x11[acmag] = 1
-alter @iin_x11[acmag] = 1
-alter @iin_x11[acphase] = 180
-alter @vpp_x22[acmag] = 0
-alter @vpn_x22[acmag] = 0
-alter @vpn_x22[acphase] = 180
-alter @iip_x22[acmag] = 1
-alter @iin_x22[acmag] = 1
-alter @iin_x22[acphase] = 180
-alter @vpp_x21[acmag] = 0
-alter @vpn_x21[acmag] = 0
-alter @vpn_x21[acphase] = 180
-alter @iip_x21[acmag] = 1
-alter @iin_x21[acmag] = 1
-alter @iin_x21[acphase] = 180
-ac dec 20 1k 3g
-alter @vpp_x12[acmag] = 1
-alter @vpn_x12[acmag] = 1
-alter @vpn_x12[acphase] = 0
-alter @iip_x12[acmag] = 0
-alter @iin_x12[acmag] = 0
-alter @iin_x12[acphase] = 0
-alter @vpp_x11[acmag] = 1
-alter @vpn_x11[acmag] = 1
-alter @vpn_x11[acphase] = 0
-alter @iip_x11[acmag] = 0
-alter @iin_x11[acmag] = 0
-alter @iin_x11[acphase] = 0
-alter @vpp_x22[acmag] = 1
-alter @vpn_x22[acmag] = 1
-alter @vpn_x22[acphase] = 0
-alter @iip_x22[acmag] = 0
-alter @iin_x22[acmag] = 0
-alter @iin_x22[acphase] = 0
-alter @vpp_x21[acmag] = 1
-alter @vpn_x21[acmag] = 1
-alter @vpn_x21[acphase] = 0
-alter @iip_x21[acmag] = 0
-alter @iin_x21[acmag] = 0
-alter @iin_x21[acphase] = 0
-ac dec 20 1k 3g
-alter @vpp_x12[acmag] = 0
-alter @vpn_x12[acmag] = 0
-alter @vpn_x12[acphase] = 0
-alter @iip_x12[acmag] = 1
-alter @iin_x12[acmag] = 1
-alter @iin_x12[acphase] = 0
-alter @vpp_x11[acmag] = 0
-alter @vpn_x11[acmag] = 0
-alter @vpn_x11[acphase] = 0
-alter @iip_x11[acmag] = 1
-alter @iin_x11[acmag] = 1
-alter @iin_x11[acphase] = 0
-alter @vpp_x22[acmag] = 0
-alter @vpn_x22[acmag] = 0
-alter @vpn_x22[acphase] = 0
-alter @iip_x22[acmag] = 1
-alter @iin_x22[acmag] = 1
-alter @iin_x22[acphase] = 0
-alter @vpp_x21[acmag] = 0
-alter @vpn_x21[acmag] = 0
-alter @vpn_x21[acphase] = 0
-alter @iip_x21[acmag] = 1
-alter @iin_x21[acmag] = 1
-alter @iin_x21[acphase] = 0
-ac dec 20 1k 3g
+* OPERATING POINT
+* Every output and summing-node common mode must sit within 20 mV of VCM in both
+* phases, or the run is void.
+let cm = abs((op1.v(xloop1.x1p) + op1.v(xloop1.x1n))/2 - op1.v(vcm))
+if cm > 0.02
+  echo Error: output common mode of xloop1.xint1 in phase 2 is $&cm V from VCM
+end
+let cm = abs((op1.v(xloop1.xint1.sump) + op1.v(xloop1.xint1.sumn))/2 - op1.v(vcm))
+if cm > 0.02
+  echo Error: input common mode of xloop1.xint1 in phase 2 is $&cm V from VCM
+end
+let cm = abs((op1.v(xloop1.x2p) + op1.v(xloop1.x2n))/2 - op1.v(vcm))
+if cm > 0.02
+  echo Error: output common mode of xloop1.xint2 in phase 2 is $&cm V from VCM
+end
+let cm = abs((op1.v(xloop1.xint2.sump) + op1.v(xloop1.xint2.sumn))/2 - op1.v(vcm))
+if cm > 0.02
+  echo Error: input common mode of xloop1.xint2 in phase 2 is $&cm V from VCM
+end
+let cm = abs((op1.v(xloop2.x2p) + op1.v(xloop2.x2n))/2 - op1.v(vcm))
+if cm > 0.02
+  echo Error: output common mode of xloop2.xint2 in phase 2 is $&cm V from VCM
+end
+let cm = abs((op1.v(xloop2.xint2.sump) + op1.v(xloop2.xint2.sumn))/2 - op1.v(vcm))
+if cm > 0.02
+  echo Error: input common mode of xloop2.xint2 in phase 2 is $&cm V from VCM
+end
+let cm = abs((op3.v(xloop1.x1p) + op3.v(xloop1.x1n))/2 - op3.v(vcm))
+if cm > 0.02
+  echo Error: output common mode of xloop1.xint1 in phase 1 is $&cm V from VCM
+end
+let cm = abs((op3.v(xloop1.xint1.sump) + op3.v(xloop1.xint1.sumn))/2 - op3.v(vcm))
+if cm > 0.02
+  echo Error: input common mode of xloop1.xint1 in phase 1 is $&cm V from VCM
+end
+let cm = abs((op3.v(xloop1.x2p) + op3.v(xloop1.x2n))/2 - op3.v(vcm))
+if cm > 0.02
+  echo Error: output common mode of xloop1.xint2 in phase 1 is $&cm V from VCM
+end
+let cm = abs((op3.v(xloop1.xint2.sump) + op3.v(xloop1.xint2.sumn))/2 - op3.v(vcm))
+if cm > 0.02
+  echo Error: input common mode of xloop1.xint2 in phase 1 is $&cm V from VCM
+end
+let cm = abs((op3.v(xloop2.x2p) + op3.v(xloop2.x2n))/2 - op3.v(vcm))
+if cm > 0.02
+  echo Error: output common mode of xloop2.xint2 in phase 1 is $&cm V from VCM
+end
+let cm = abs((op3.v(xloop2.xint2.sump) + op3.v(xloop2.xint2.sumn))/2 - op3.v(vcm))
+if cm > 0.02
+  echo Error: input common mode of xloop2.xint2 in phase 1 is $&cm V from VCM
+end
 
 * LOOP GAIN
 
 * ota1_dm_phase2
-let tv = -(ac1.v(x12.xint1.xota.outpd) - ac1.v(x12.xint1.xota.outnd))/(ac1.v(x12.x1p) - ac1.v(x12.x1n))
-let id = -(ac2.i(vpp_x12) - ac2.i(vpn_x12))
+let tv = -(ac1.v(xloop1.xint1.xota.outpd) - ac1.v(xloop1.xint1.xota.outnd))/(ac1.v(xloop1.x1p) - ac1.v(xloop1.x1n))
+let id = -(ac2.i(vpp_ota1) - ac2.i(vpn_ota1))
 let ti = id/(2 - id)
 let t = (tv*ti - 1)/(tv + ti + 2)
 let gain_db = db(t)
@@ -368,8 +238,8 @@ meas ac ota1_dm_phase2_dc_db find gain_db at=1e3
 print ota1_dm_phase2_pm
 
 * ota1_cm_phase2
-let tv = -(ac3.v(x12.xint1.xota.outpd) + ac3.v(x12.xint1.xota.outnd))/(ac3.v(x12.x1p) + ac3.v(x12.x1n))
-let id = -(ac4.i(vpp_x12) + ac4.i(vpn_x12))
+let tv = -(ac2.v(xloop1.xint1.xota.outpd) + ac2.v(xloop1.xint1.xota.outnd))/(ac2.v(xloop1.x1p) + ac2.v(xloop1.x1n))
+let id = -(ac1.i(vpp_ota1) + ac1.i(vpn_ota1))
 let ti = id/(2 - id)
 let t = (tv*ti - 1)/(tv + ti + 2)
 let gain_db = db(t)
@@ -380,35 +250,9 @@ let ota1_cm_phase2_pm = 180 + ota1_cm_phase2_phase
 meas ac ota1_cm_phase2_dc_db find gain_db at=1e3
 print ota1_cm_phase2_pm
 
-* ota1_dm_phase1
-let tv = -(ac1.v(x11.xint1.xota.outpd) - ac1.v(x11.xint1.xota.outnd))/(ac1.v(x11.x1p) - ac1.v(x11.x1n))
-let id = -(ac2.i(vpp_x11) - ac2.i(vpn_x11))
-let ti = id/(2 - id)
-let t = (tv*ti - 1)/(tv + ti + 2)
-let gain_db = db(t)
-let phase_deg = 180/pi*cph(t)
-meas ac ota1_dm_phase1_ugf when gain_db=0
-meas ac ota1_dm_phase1_phase find phase_deg at=ota1_dm_phase1_ugf
-let ota1_dm_phase1_pm = 180 + ota1_dm_phase1_phase
-meas ac ota1_dm_phase1_dc_db find gain_db at=1e3
-print ota1_dm_phase1_pm
-
-* ota1_cm_phase1
-let tv = -(ac3.v(x11.xint1.xota.outpd) + ac3.v(x11.xint1.xota.outnd))/(ac3.v(x11.x1p) + ac3.v(x11.x1n))
-let id = -(ac4.i(vpp_x11) + ac4.i(vpn_x11))
-let ti = id/(2 - id)
-let t = (tv*ti - 1)/(tv + ti + 2)
-let gain_db = db(t)
-let phase_deg = 180/pi*cph(t)
-meas ac ota1_cm_phase1_ugf when gain_db=0
-meas ac ota1_cm_phase1_phase find phase_deg at=ota1_cm_phase1_ugf
-let ota1_cm_phase1_pm = 180 + ota1_cm_phase1_phase
-meas ac ota1_cm_phase1_dc_db find gain_db at=1e3
-print ota1_cm_phase1_pm
-
 * ota2_dm_phase2
-let tv = -(ac1.v(x22.xint2.xota.outpd) - ac1.v(x22.xint2.xota.outnd))/(ac1.v(x22.x2p) - ac1.v(x22.x2n))
-let id = -(ac2.i(vpp_x22) - ac2.i(vpn_x22))
+let tv = -(ac1.v(xloop2.xint2.xota.outpd) - ac1.v(xloop2.xint2.xota.outnd))/(ac1.v(xloop2.x2p) - ac1.v(xloop2.x2n))
+let id = -(ac2.i(vpp_ota2) - ac2.i(vpn_ota2))
 let ti = id/(2 - id)
 let t = (tv*ti - 1)/(tv + ti + 2)
 let gain_db = db(t)
@@ -420,8 +264,8 @@ meas ac ota2_dm_phase2_dc_db find gain_db at=1e3
 print ota2_dm_phase2_pm
 
 * ota2_cm_phase2
-let tv = -(ac3.v(x22.xint2.xota.outpd) + ac3.v(x22.xint2.xota.outnd))/(ac3.v(x22.x2p) + ac3.v(x22.x2n))
-let id = -(ac4.i(vpp_x22) + ac4.i(vpn_x22))
+let tv = -(ac2.v(xloop2.xint2.xota.outpd) + ac2.v(xloop2.xint2.xota.outnd))/(ac2.v(xloop2.x2p) + ac2.v(xloop2.x2n))
+let id = -(ac1.i(vpp_ota2) + ac1.i(vpn_ota2))
 let ti = id/(2 - id)
 let t = (tv*ti - 1)/(tv + ti + 2)
 let gain_db = db(t)
@@ -432,9 +276,35 @@ let ota2_cm_phase2_pm = 180 + ota2_cm_phase2_phase
 meas ac ota2_cm_phase2_dc_db find gain_db at=1e3
 print ota2_cm_phase2_pm
 
+* ota1_dm_phase1
+let tv = -(ac3.v(xloop1.xint1.xota.outpd) - ac3.v(xloop1.xint1.xota.outnd))/(ac3.v(xloop1.x1p) - ac3.v(xloop1.x1n))
+let id = -(ac4.i(vpp_ota1) - ac4.i(vpn_ota1))
+let ti = id/(2 - id)
+let t = (tv*ti - 1)/(tv + ti + 2)
+let gain_db = db(t)
+let phase_deg = 180/pi*cph(t)
+meas ac ota1_dm_phase1_ugf when gain_db=0
+meas ac ota1_dm_phase1_phase find phase_deg at=ota1_dm_phase1_ugf
+let ota1_dm_phase1_pm = 180 + ota1_dm_phase1_phase
+meas ac ota1_dm_phase1_dc_db find gain_db at=1e3
+print ota1_dm_phase1_pm
+
+* ota1_cm_phase1
+let tv = -(ac4.v(xloop1.xint1.xota.outpd) + ac4.v(xloop1.xint1.xota.outnd))/(ac4.v(xloop1.x1p) + ac4.v(xloop1.x1n))
+let id = -(ac3.i(vpp_ota1) + ac3.i(vpn_ota1))
+let ti = id/(2 - id)
+let t = (tv*ti - 1)/(tv + ti + 2)
+let gain_db = db(t)
+let phase_deg = 180/pi*cph(t)
+meas ac ota1_cm_phase1_ugf when gain_db=0
+meas ac ota1_cm_phase1_phase find phase_deg at=ota1_cm_phase1_ugf
+let ota1_cm_phase1_pm = 180 + ota1_cm_phase1_phase
+meas ac ota1_cm_phase1_dc_db find gain_db at=1e3
+print ota1_cm_phase1_pm
+
 * ota2_dm_phase1
-let tv = -(ac1.v(x21.xint2.xota.outpd) - ac1.v(x21.xint2.xota.outnd))/(ac1.v(x21.x2p) - ac1.v(x21.x2n))
-let id = -(ac2.i(vpp_x21) - ac2.i(vpn_x21))
+let tv = -(ac3.v(xloop2.xint2.xota.outpd) - ac3.v(xloop2.xint2.xota.outnd))/(ac3.v(xloop2.x2p) - ac3.v(xloop2.x2n))
+let id = -(ac4.i(vpp_ota2) - ac4.i(vpn_ota2))
 let ti = id/(2 - id)
 let t = (tv*ti - 1)/(tv + ti + 2)
 let gain_db = db(t)
@@ -446,8 +316,8 @@ meas ac ota2_dm_phase1_dc_db find gain_db at=1e3
 print ota2_dm_phase1_pm
 
 * ota2_cm_phase1
-let tv = -(ac3.v(x21.xint2.xota.outpd) + ac3.v(x21.xint2.xota.outnd))/(ac3.v(x21.x2p) + ac3.v(x21.x2n))
-let id = -(ac4.i(vpp_x21) + ac4.i(vpn_x21))
+let tv = -(ac4.v(xloop2.xint2.xota.outpd) + ac4.v(xloop2.xint2.xota.outnd))/(ac4.v(xloop2.x2p) + ac4.v(xloop2.x2n))
+let id = -(ac3.i(vpp_ota2) + ac3.i(vpn_ota2))
 let ti = id/(2 - id)
 let t = (tv*ti - 1)/(tv + ti + 2)
 let gain_db = db(t)
