@@ -156,20 +156,25 @@ xw_x2n x2n 0 cparasitic C=25f
 + v(xint1.sump)=0.6 v(xint1.sumn)=0.6 v(xint2.sump)=0.6 v(xint2.sumn)=0.6
 + v(xint1.xota.cmc)=0.33 v(xint2.xota.cmc)=0.33
 
-.options method=gear reltol=1e-4 acct
+* Trapezoidal integration keeps the settling tails' ringing, which Gear damps at any
+* step above about T/800 (int2 read 0.7 ns early at T/100). The step limit is T/100,
+* as at T/50 int2 read 0.3 ns early.
+.options method=trap reltol=1e-4 acct
 .save v(x1p) v(x1n) v(x2p) v(x2n) v(period)
 
 * MEASUREMENT
-* Each event is timed from its phase edge to the last sample outside the band around
-* the value just before the top-plate switch opens. Phase 2 bands are 0.1% of the step,
+* Each event is timed from its phase edge to where the output last enters the band
+* around the value just before the top-plate switch opens, interpolated between the
+* last sample outside and the first inside. Phase 2 bands are 0.1% of the step,
 * phase 1 bands 0.1% of the 0.25 V step that Cs2 brings to x1.
 vperiod period 0 {T}
-.tran {T/2000} {11*T} 0 {T/800}
+.tran {T/2000} {11*T} 0 {T/100}
 .control
 run
 let per = v(period)[0]
 let x1 = v(x1p) - v(x1n)
 let x2 = v(x2p) - v(x2n)
+let index = vector(length(time))
 let int1_ns = 0
 let int2_ns = 0
 
@@ -180,10 +185,14 @@ let tb = (1+0.5)*per+1.0e-9
 meas tran int1_up_final find x1 at=$&te
 meas tran int1_up_start find x1 at=$&tb
 let band = 1e-3*abs(int1_up_final - int1_up_start)
-let late = (time gt ts) * (time lt te) * (abs(x1 - int1_up_final) gt band) * time
-let int1_up_ns = 1e9*(vecmax(late) - ts)
-if int1_up_ns < 0
+let err = abs(x1 - int1_up_final) - band
+let k = vecmax((time gt ts) * (time lt te) * (err gt 0) * index)
 let int1_up_ns = 0
+if k > 0
+let int1_up_ns = 1e9*(time[k] - ts)
+if err[k+1] < 0
+let int1_up_ns = 1e9*(time[k] + (time[k+1] - time[k])*err[k]/(err[k] - err[k+1]) - ts)
+end
 end
 let int1_up_step_mv = 1e3*(int1_up_final - int1_up_start)
 print int1_up_ns int1_up_step_mv
@@ -198,10 +207,14 @@ let tb = (5+0.5)*per+1.0e-9
 meas tran int1_down_final find x1 at=$&te
 meas tran int1_down_start find x1 at=$&tb
 let band = 1e-3*abs(int1_down_final - int1_down_start)
-let late = (time gt ts) * (time lt te) * (abs(x1 - int1_down_final) gt band) * time
-let int1_down_ns = 1e9*(vecmax(late) - ts)
-if int1_down_ns < 0
+let err = abs(x1 - int1_down_final) - band
+let k = vecmax((time gt ts) * (time lt te) * (err gt 0) * index)
 let int1_down_ns = 0
+if k > 0
+let int1_down_ns = 1e9*(time[k] - ts)
+if err[k+1] < 0
+let int1_down_ns = 1e9*(time[k] + (time[k+1] - time[k])*err[k]/(err[k] - err[k+1]) - ts)
+end
 end
 let int1_down_step_mv = 1e3*(int1_down_final - int1_down_start)
 print int1_down_ns int1_down_step_mv
@@ -216,10 +229,14 @@ let tb = (10+0.5)*per+1.0e-9
 meas tran int1_up2_final find x1 at=$&te
 meas tran int1_up2_start find x1 at=$&tb
 let band = 1e-3*abs(int1_up2_final - int1_up2_start)
-let late = (time gt ts) * (time lt te) * (abs(x1 - int1_up2_final) gt band) * time
-let int1_up2_ns = 1e9*(vecmax(late) - ts)
-if int1_up2_ns < 0
+let err = abs(x1 - int1_up2_final) - band
+let k = vecmax((time gt ts) * (time lt te) * (err gt 0) * index)
 let int1_up2_ns = 0
+if k > 0
+let int1_up2_ns = 1e9*(time[k] - ts)
+if err[k+1] < 0
+let int1_up2_ns = 1e9*(time[k] + (time[k+1] - time[k])*err[k]/(err[k] - err[k+1]) - ts)
+end
 end
 let int1_up2_step_mv = 1e3*(int1_up2_final - int1_up2_start)
 print int1_up2_ns int1_up2_step_mv
@@ -234,10 +251,14 @@ let tb = 4*per+1.0e-9
 meas tran int1_mid_pos_final find x1 at=$&te
 meas tran int1_mid_pos_start find x1 at=$&tb
 let band = 0.00025
-let late = (time gt ts) * (time lt te) * (abs(x1 - int1_mid_pos_final) gt band) * time
-let int1_mid_pos_ns = 1e9*(vecmax(late) - ts)
-if int1_mid_pos_ns < 0
+let err = abs(x1 - int1_mid_pos_final) - band
+let k = vecmax((time gt ts) * (time lt te) * (err gt 0) * index)
 let int1_mid_pos_ns = 0
+if k > 0
+let int1_mid_pos_ns = 1e9*(time[k] - ts)
+if err[k+1] < 0
+let int1_mid_pos_ns = 1e9*(time[k] + (time[k+1] - time[k])*err[k]/(err[k] - err[k+1]) - ts)
+end
 end
 let int1_mid_pos_step_mv = 1e3*(int1_mid_pos_final - int1_mid_pos_start)
 print int1_mid_pos_ns int1_mid_pos_step_mv
@@ -252,10 +273,14 @@ let tb = 5*per+1.0e-9
 meas tran int1_kick_pos_final find x1 at=$&te
 meas tran int1_kick_pos_start find x1 at=$&tb
 let band = 0.00025
-let late = (time gt ts) * (time lt te) * (abs(x1 - int1_kick_pos_final) gt band) * time
-let int1_kick_pos_ns = 1e9*(vecmax(late) - ts)
-if int1_kick_pos_ns < 0
+let err = abs(x1 - int1_kick_pos_final) - band
+let k = vecmax((time gt ts) * (time lt te) * (err gt 0) * index)
 let int1_kick_pos_ns = 0
+if k > 0
+let int1_kick_pos_ns = 1e9*(time[k] - ts)
+if err[k+1] < 0
+let int1_kick_pos_ns = 1e9*(time[k] + (time[k+1] - time[k])*err[k]/(err[k] - err[k+1]) - ts)
+end
 end
 let int1_kick_pos_step_mv = 1e3*(int1_kick_pos_final - int1_kick_pos_start)
 print int1_kick_pos_ns int1_kick_pos_step_mv
@@ -270,10 +295,14 @@ let tb = 9*per+1.0e-9
 meas tran int1_mid_neg_final find x1 at=$&te
 meas tran int1_mid_neg_start find x1 at=$&tb
 let band = 0.00025
-let late = (time gt ts) * (time lt te) * (abs(x1 - int1_mid_neg_final) gt band) * time
-let int1_mid_neg_ns = 1e9*(vecmax(late) - ts)
-if int1_mid_neg_ns < 0
+let err = abs(x1 - int1_mid_neg_final) - band
+let k = vecmax((time gt ts) * (time lt te) * (err gt 0) * index)
 let int1_mid_neg_ns = 0
+if k > 0
+let int1_mid_neg_ns = 1e9*(time[k] - ts)
+if err[k+1] < 0
+let int1_mid_neg_ns = 1e9*(time[k] + (time[k+1] - time[k])*err[k]/(err[k] - err[k+1]) - ts)
+end
 end
 let int1_mid_neg_step_mv = 1e3*(int1_mid_neg_final - int1_mid_neg_start)
 print int1_mid_neg_ns int1_mid_neg_step_mv
@@ -288,10 +317,14 @@ let tb = 10*per+1.0e-9
 meas tran int1_kick_neg_final find x1 at=$&te
 meas tran int1_kick_neg_start find x1 at=$&tb
 let band = 0.00025
-let late = (time gt ts) * (time lt te) * (abs(x1 - int1_kick_neg_final) gt band) * time
-let int1_kick_neg_ns = 1e9*(vecmax(late) - ts)
-if int1_kick_neg_ns < 0
+let err = abs(x1 - int1_kick_neg_final) - band
+let k = vecmax((time gt ts) * (time lt te) * (err gt 0) * index)
 let int1_kick_neg_ns = 0
+if k > 0
+let int1_kick_neg_ns = 1e9*(time[k] - ts)
+if err[k+1] < 0
+let int1_kick_neg_ns = 1e9*(time[k] + (time[k+1] - time[k])*err[k]/(err[k] - err[k+1]) - ts)
+end
 end
 let int1_kick_neg_step_mv = 1e3*(int1_kick_neg_final - int1_kick_neg_start)
 print int1_kick_neg_ns int1_kick_neg_step_mv
@@ -306,10 +339,14 @@ let tb = (3+0.5)*per+1.0e-9
 meas tran int2_up_final find x2 at=$&te
 meas tran int2_up_start find x2 at=$&tb
 let band = 1e-3*abs(int2_up_final - int2_up_start)
-let late = (time gt ts) * (time lt te) * (abs(x2 - int2_up_final) gt band) * time
-let int2_up_ns = 1e9*(vecmax(late) - ts)
-if int2_up_ns < 0
+let err = abs(x2 - int2_up_final) - band
+let k = vecmax((time gt ts) * (time lt te) * (err gt 0) * index)
 let int2_up_ns = 0
+if k > 0
+let int2_up_ns = 1e9*(time[k] - ts)
+if err[k+1] < 0
+let int2_up_ns = 1e9*(time[k] + (time[k+1] - time[k])*err[k]/(err[k] - err[k+1]) - ts)
+end
 end
 let int2_up_step_mv = 1e3*(int2_up_final - int2_up_start)
 print int2_up_ns int2_up_step_mv
@@ -324,10 +361,14 @@ let tb = (8+0.5)*per+1.0e-9
 meas tran int2_down_final find x2 at=$&te
 meas tran int2_down_start find x2 at=$&tb
 let band = 1e-3*abs(int2_down_final - int2_down_start)
-let late = (time gt ts) * (time lt te) * (abs(x2 - int2_down_final) gt band) * time
-let int2_down_ns = 1e9*(vecmax(late) - ts)
-if int2_down_ns < 0
+let err = abs(x2 - int2_down_final) - band
+let k = vecmax((time gt ts) * (time lt te) * (err gt 0) * index)
 let int2_down_ns = 0
+if k > 0
+let int2_down_ns = 1e9*(time[k] - ts)
+if err[k+1] < 0
+let int2_down_ns = 1e9*(time[k] + (time[k+1] - time[k])*err[k]/(err[k] - err[k+1]) - ts)
+end
 end
 let int2_down_step_mv = 1e3*(int2_down_final - int2_down_start)
 print int2_down_ns int2_down_step_mv
