@@ -49,14 +49,17 @@ Each row below is the typical corner in the wide mode.
 
 Gear at T/100 moved int2 by 0.69 ns, and trapezoidal integration at T/50 moved it by 0.29 ns and at T/25 by 0.66 ns, so T/100 is kept. Its largest difference over the nine events was 0.07 ns (int2_down). Trapezoidal integration at T/100 with reltol 1e-3 (hand/s100trap_r3) had not finished after six minutes, longer than the run at 1e-4, and was stopped. Below T/100 the points are set by the edges rather than the step limit, so a longer step saves little.
 
-The settle figures before, at the other corners (folders b_settle_typ and b_settle_corners):
+The settle figures at the other corners, before (folders b_settle_typ and b_settle_corners) and after (folder a_settle1), with each run's elapsed time from `rusage` on a shared machine:
 
-| corner, mode | int1_ns | int2_ns | CPU |
-|---|---|---|---|
-| typ, narrow | 66.262 | 35.319 | 239 s |
-| slow_cold, wide | 31.386 | 27.482 | 216 s |
-| slow_cold, narrow | 60.904 | 43.868 | 280 s |
-| fast_hot, wide | 18.766 | 15.929 | 223 s |
+| corner, mode | int1_ns before | int1_ns after | int2_ns before | int2_ns after | time before | time after |
+|---|---|---|---|---|---|---|
+| typ, wide | 24.164 | 24.169 | 18.960 | 18.890 | 238 s | 136 s |
+| slow_cold, wide | 31.386 | 31.358 | 27.482 | 27.426 | 216 s | 133 s |
+| typ, narrow | 66.262 | not run | 35.319 | not run | 239 s | |
+| slow_cold, narrow | 60.904 | not run | 43.868 | not run | 280 s | |
+| fast_hot, wide | 18.766 | not run | 15.929 | not run | 223 s | |
+
+The narrow mode and fast_hot were not run after the change, so trapezoidal integration is not yet shown free of "timestep too small" stops there.
 
 ## Result
 
