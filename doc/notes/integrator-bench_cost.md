@@ -59,7 +59,20 @@ The settle figures at the other corners, before (folders b_settle_typ and b_sett
 | slow_cold, narrow | 60.904 | not run | 43.868 | not run | 280 s | |
 | fast_hot, wide | 18.766 | not run | 15.929 | not run | 223 s | |
 
-The narrow mode and fast_hot were not run after the change, so trapezoidal integration is not yet shown free of "timestep too small" stops there.
+All eight corners and modes were then run with the change through `signoff sim` (folder v_settle_all), and none stopped:
+
+| corner, mode | int1_ns before | int1_ns after | int2_ns before | int2_ns after | analysis time after |
+|---|---|---|---|---|---|
+| typ, wide | 24.164 | 24.169 | 18.960 | 18.890 | 121 s |
+| slow_cold, wide | 31.386 | 31.358 | 27.482 | 27.426 | 107 s |
+| slow_hot, wide | | 29.949 | | 26.811 | 119 s |
+| fast_hot, wide | 18.766 | 18.734 | 15.929 | 15.770 | 117 s |
+| typ, narrow | 66.262 | 66.788 | 35.319 | 34.950 | 125 s |
+| slow_cold, narrow | 60.904 | 60.331 | 43.868 | 43.121 | 133 s |
+| slow_hot, narrow | 86.23 | 87.151 | 51.8 | 51.451 | 128 s |
+| fast_hot, narrow | | 61.168 | | 30.582 | 141 s |
+
+The slow_hot figures before are the clean-clone sign-off's. In the wide mode every figure stayed within 0.16 ns. In the narrow mode the step limit of T/100 is 3.3 ns and the figures moved by up to 0.92 ns (int1 at slow_hot), against a limit of 140 ns that the worst meets by 53 ns; the earlier figure was itself taken at the last sample outside the band, up to 0.41 ns early.
 
 ## Result
 
@@ -67,6 +80,6 @@ The narrow mode and fast_hot were not run after the change, so trapezoidal integ
 |---|---|---|---|
 | stab | 16 | 17.9 CPU-min | 2.5 CPU-min |
 | int2_dummy_phase fault (stab) | 16 | 18.8 CPU-min | 2.5 CPU-min |
-| settle | 8 | 30.6 CPU-min | about 13 CPU-min |
+| settle | 8 | 30.6 CPU-min | 16.5 CPU-min (v_settle_all, four runs at a time) |
 
-The three come to about 18 CPU-min against 67, short of the 12 that the block benches' share needs. The settle bench is the rest: its points now sit at the clock edges, about 330 a period, at four Newton iterations each.
+The three come to about 22 CPU-min against 67, short of the 12 that the block benches' share needs. The settle bench is the rest: its points now sit at the clock edges, about 330 a period, at four Newton iterations each.
