@@ -9,11 +9,17 @@ CELLS = ["comp_p"] * 2 + ["comp_n"] * 6
 VREFP, VREFN = 0.80, 0.40
 PERIOD = {0: 325.5e-9, 1: 81.38e-9}
 
-BRACKET = 0.03      # first trials at -30 mV and +30 mV around the tap
+BRACKET = 0.03      # search range -30 mV to +30 mV around the tap
 STEPS = 6           # bisection steps, 0.94 mV final bracket
 OVERDRIVE = 0.005
 STROBE_AT = 1e-9    # first strobe edge in every run
 TRIAL_NS = 8        # a trial reads Q this long after its strobe
+# The trials run at reltol 1e-3, which costs 30% fewer iterations than 1e-4 and moved 6 of 72
+# thresholds by one step. Trapezoidal integration cost fewer still, but stopped a mismatch sample
+# with "timestep too small" during regeneration.
+SEARCH_OPTIONS = "method=gear reltol=1e-3"
+TIMING_OPTIONS = "method=gear reltol=1e-4"
+TIMING_STEP_NS = 10  # maximum step of a timing run, whose strobe edges are breakpoints
 
 # The ladder is flash8's own, read from its schematic netlist. The bench joins two strings
 # at every tap, as the quantizer does.
@@ -84,32 +90,33 @@ def control(period, timing=True):
     # Vectors made before the first analysis live in the const plot and outlast every destroy.
     lines = [f"let lo{k} = {-BRACKET}" for k in taps] + [f"let hi{k} = {BRACKET}" for k in taps]
     lines += [f"let {name}{k} = 0" for name in ("mid", "level", "dc", "q") for k in taps]
-    lines += ["let half = 0", "let step = 0", "op"]
-    lines += [f"let dc{k} = v(tap{k})" for k in taps]
-    lines += ["let half = v(vdda)/2", "echo half $&half", "destroy $curplot"]
+    lines += ["let half = 0", "let step = 0"]
 
     # search, with the mismatch sample kept since nothing is parsed again
-    lines += [f"while step lt {STEPS + 2}", "if step eq 0"] + [f"let mid{k} = lo{k}" for k in taps]
-    lines += ["else", "if step eq 1"] + [f"let mid{k} = hi{k}" for k in taps]
-    lines += ["else"] + [f"let mid{k} = (lo{k} + hi{k})/2" for k in taps] + ["end", "end"]
+    lines += [f"option {SEARCH_OPTIONS}", f"while step lt {STEPS}"]
+    lines += [f"let mid{k} = (lo{k} + hi{k})/2" for k in taps]
     # The timing source in series sits at -5 mV until after the first strobe, so the trials add it back.
     lines += [f"let level{k} = {TAPS[k]:.3f} + {OVERDRIVE} + mid{k}" for k in taps]
     lines += [f"alter vd{k} dc = $&level{k}" for k in taps]
     lines += [f"tran {TRIAL_NS / 50:.3g}n {stop:.6g} 0 1n"]
+    # The first trial starts from the operating point that gives the tap voltages and mid-rail.
+    lines += ["if step eq 0"] + [f"let dc{k} = v(tap{k})[0]" for k in taps]
+    lines += ["let half = v(vdda)[0]/2", "echo half $&half", "end"]
     for k in taps:
         lines += [f"let q{k} = v(q{k})[length(v(q{k}))-1]", f"echo trial {k} $&mid{k} $&q{k}",
-                  "if step gt 1", f"if q{k} gt half", f"let hi{k} = mid{k}", "else", f"let lo{k} = mid{k}", "end", "end"]
+                  f"if q{k} gt half", f"let hi{k} = mid{k}", "else", f"let lo{k} = mid{k}", "end"]
     lines += ["destroy $curplot", "let step = step + 1", "end"]
     lines += [f"echo tap {k} $&dc{k}" for k in taps]
     if not timing:
         return "\n".join(lines)
 
     # decision time
+    lines += [f"option {TIMING_OPTIONS}"]
     lines += [f"let level{k} = {TAPS[k]:.3f} + (lo{k} + hi{k})/2" for k in taps]
     lines += [f"alter vd{k} dc = $&level{k}" for k in taps]
-    end = STROBE_AT + 3 * period
-    lines += ["save v(stb) i(vdda) i(vddd) " + " ".join(f"v(q{k})" for k in taps), f"tran 0.5n {end:.6g} 0 2n"]
-    second, third = STROBE_AT + period, STROBE_AT + 2 * period
+    second, third, end = STROBE_AT + period, STROBE_AT + 2 * period, STROBE_AT + 3 * period
+    lines += ["save v(stb) i(vdda) i(vddd) " + " ".join(f"v(q{k})" for k in taps),
+              f"tran 0.5n {end:.6g} 0 {TIMING_STEP_NS}n"]
     for k in taps:
         lines += [f"meas tran rise{k} trig v(stb) val=$&half rise=2 targ v(q{k}) val=$&half rise=1 td={second - 0.5e-9:.6g}",
                   f"meas tran fall{k} trig v(stb) val=$&half rise=3 targ v(q{k}) val=$&half fall=1 td={third - 0.5e-9:.6g}",
@@ -139,26 +146,29 @@ def records(text, kind, width):
     return found
 
 
-def threshold(trials, half):
+def threshold(trials, half, resolution=2 * BRACKET / 2 ** STEPS):
     """Input step at which Q turns from 0 to 1, from the (step, Q volts) trials of one comparator.
 
-    The first two trials are the bracket. A comparator that gives the same answer at both ends
-    has no threshold in the range, and must not report the range's edge as one."""
-    if len(trials) < 3:
-        raise BenchError(f"only {len(trials)} trials")
+    The search bisects the range from its middle, so the range's edges are never tried. Only a
+    comparator that answers both ways has a threshold, and one that gives the same answer at every
+    trial must not report the range's edge as one."""
+    if not trials:
+        raise BenchError("no trials")
     decided = []
     for step, volts in trials:
         if abs(volts - half) < half / 2:
             raise BenchError(f"Q is {volts:.3f} V, undecided, at a step of {step * 1e3:.3f} mV")
         decided.append((step, volts > half))
-    (low, low_q), (high, high_q) = decided[:2]
-    if low >= high or low_q or not high_q:
-        raise BenchError(f"the threshold is not bracketed: Q = {int(low_q)} at {low * 1e3:.1f} mV "
-                         f"and Q = {int(high_q)} at {high * 1e3:.1f} mV")
     zeros = [step for step, q in decided if not q]
     ones = [step for step, q in decided if q]
+    if not zeros or not ones:
+        steps = [step for step, _ in decided]
+        raise BenchError(f"the threshold is not bracketed: Q = {int(bool(ones))} at every trial "
+                         f"from {min(steps) * 1e3:.1f} mV to {max(steps) * 1e3:.1f} mV")
     if max(zeros) >= min(ones):
         raise BenchError("the decisions are not monotonic in the input step")
+    if min(ones) - max(zeros) > resolution * 1.001:
+        raise BenchError(f"the search ended with a bracket of {(min(ones) - max(zeros)) * 1e3:.3f} mV")
     return (max(zeros) + min(ones)) / 2
 
 

@@ -3,11 +3,18 @@ import re
 import sys
 from pathlib import Path
 
-from scripts.comp_bench import (OVERDRIVE, PERIOD, SOURCE_OHMS, STDCELLS, STROBE_AT, TAPS, TRIAL_NS, VREFN, VREFP,
-                                BenchError, ladder_lines, records, simulate, threshold)
+from scripts.comp_bench import (OVERDRIVE, PERIOD, SOURCE_OHMS, STDCELLS, STROBE_AT, TAPS, TIMING_STEP_NS, TRIAL_NS,
+                                VREFN, VREFP, BenchError, ladder_lines, records, simulate, threshold)
 
-BRACKET = 0.08      # first trials at -80 mV and +80 mV around the tap
-STEPS = 9           # bisection steps, 0.31 mV final bracket
+BRACKET = 0.08      # search range -80 mV to +80 mV around the tap
+STEPS = 9           # bisection steps over the whole range, 0.31 mV final bracket
+RESOLUTION = 2 * BRACKET / 2 ** STEPS
+# Each search starts in a window of +-20 mV around the offset of the comparator below, since
+# neighbours differ by less than 11 mV, and needs seven trials there instead of nine. Where the
+# window holds no threshold, the search goes on from its edge to the edge of the range.
+WINDOW = 0.02
+# The trials keep reltol 1e-4. On the extracted core at 1e-3 four trials of the comparator at
+# 0.725 V stopped with "timestep too small" and left Q at its metastable operating point.
 REFERENCE_OHMS = 10  # reference buffers, as in the whole-circuit harness
 # The flash input drives eight comparators, so it takes the integrator output's model from
 # benches/quant.sp: 200 ohm with 0.5 pF. Through 200 ohm alone the strobe kick of all eight
@@ -52,31 +59,47 @@ def deck(header, netlist, mode, stdcells):
     return "\n".join(lines) + "\n"
 
 
+def trial(k, stop):
+    """One strobe from rest at the middle of the bracket, and the bracket halved by its decision."""
+    return ["let mid = (lo + hi)/2",
+            # The timing source in series sits at -5 mV until after the first strobe, so the trials add it back.
+            f"let level = {TAPS[k]:.3f} + {OVERDRIVE} + mid", "alter vd dc = $&level",
+            f"tran {TRIAL_NS / 50:.3g}n {stop:.6g} 0 1n",
+            f"let q = v(q{k})[length(v(q{k}))-1]", f"echo trial {k} $&mid $&q",
+            "if q gt half", "let hi = mid", "let ones = ones + 1", "else", "let lo = mid", "let zeros = zeros + 1", "end",
+            "destroy $curplot"]
+
+
 def control(period):
     """The comparators share VIN, so each is searched and timed in turn: a bisection of the
     input, then three strobes at its threshold -5, +5 and -5 mV."""
     taps = range(8)
     stop = STROBE_AT + TRIAL_NS * 1e-9
-    end = STROBE_AT + 3 * period
     second, third = STROBE_AT + period, STROBE_AT + 2 * period
+    # The timing run ends once the third strobe has decided, as it measures no supply.
+    end = third + TRIAL_NS * 1e-9
+    done = f"{RESOLUTION * 1.001:.6g}"
     # Vectors made before the first analysis live in the const plot and outlast every destroy.
-    lines = ["let lo = 0", "let hi = 0", "let mid = 0", "let level = 0", "let q = 0", "let step = 0", "let half = 0"]
+    lines = ["let lo = 0", "let hi = 0", "let mid = 0", "let level = 0", "let q = 0", "let half = 0",
+             "let centre = 0", "let ones = 0", "let zeros = 0"]
     lines += [f"let dc{k} = 0" for k in taps]
     lines += ["save v(vdda) v(stb) " + " ".join(f"v(tap{k}) v(q{k})" for k in taps), "op"]
     lines += [f"let dc{k} = v(tap{k})" for k in taps]
     lines += ["let half = v(vdda)/2", "echo half $&half"] + [f"echo tap {k} $&dc{k}" for k in taps]
     lines += ["destroy $curplot"]
     for k in taps:
-        lines += [f"let lo = {-BRACKET}", f"let hi = {BRACKET}", "let step = 0", f"while step lt {STEPS + 2}",
-                  "if step eq 0", "let mid = lo", "else", "if step eq 1", "let mid = hi", "else",
-                  "let mid = (lo + hi)/2", "end", "end",
-                  # The timing source in series sits at -5 mV until after the first strobe, so the trials add it back.
-                  f"let level = {TAPS[k]:.3f} + {OVERDRIVE} + mid", "alter vd dc = $&level",
-                  f"tran {TRIAL_NS / 50:.3g}n {stop:.6g} 0 1n",
-                  f"let q = v(q{k})[length(v(q{k}))-1]", f"echo trial {k} $&mid $&q",
-                  "if step gt 1", "if q gt half", "let hi = mid", "else", "let lo = mid", "end", "end",
-                  "destroy $curplot", "let step = step + 1", "end"]
-        lines += [f"let level = {TAPS[k]:.3f} + (lo + hi)/2", "alter vd dc = $&level", f"tran 0.5n {end:.6g} 0 2n",
+        # window around the offset of the comparator below
+        lines += [f"let lo = centre - {WINDOW}", f"let hi = centre + {WINDOW}", "let ones = 0", "let zeros = 0",
+                  f"while hi - lo gt {done}", *trial(k, stop), "end"]
+
+        # rest of the range beyond the window's edge
+        lines += ["if ones eq 0", f"let hi = {BRACKET}", "end", "if zeros eq 0", f"let lo = {-BRACKET}", "end",
+                  f"while hi - lo gt {done}", *trial(k, stop), "end"]
+        lines += ["let centre = (lo + hi)/2", f"if centre gt {BRACKET - WINDOW}", f"let centre = {BRACKET - WINDOW}", "end",
+                  f"if centre lt {WINDOW - BRACKET}", f"let centre = {WINDOW - BRACKET}", "end"]
+
+        lines += [f"let level = {TAPS[k]:.3f} + (lo + hi)/2", "alter vd dc = $&level",
+                  f"tran 0.5n {end:.6g} 0 {TIMING_STEP_NS}n",
                   f"meas tran rise{k} trig v(stb) val=$&half rise=2 targ v(q{k}) val=$&half rise=1 td={second - 0.5e-9:.6g}",
                   f"meas tran fall{k} trig v(stb) val=$&half rise=3 targ v(q{k}) val=$&half fall=1 td={third - 0.5e-9:.6g}",
                   f"echo tdec {k} $&rise{k} $&fall{k}", "destroy $curplot"]
@@ -108,7 +131,7 @@ def figures(text):
         if k not in trials or k not in taps:
             raise BenchError(f"the log has no search for comparator {k}")
         try:
-            step = threshold([tuple(trial) for trial in trials[k]], half)
+            step = threshold([tuple(trial) for trial in trials[k]], half, RESOLUTION)
         except BenchError as error:
             raise BenchError(f"comparator {k}: {error}") from None
         result[f"offset_t{k}_mv"] = (step + TAPS[k] - taps[k][0][0]) * 1e3

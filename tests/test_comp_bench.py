@@ -14,12 +14,11 @@ def search(threshold, stuck=None):
     """The trials that the bench's bisection makes on an ideal comparator."""
     low, high = -comp_bench.BRACKET, comp_bench.BRACKET
     trials = []
-    for step in range(comp_bench.STEPS + 2):
-        middle = low if step == 0 else high if step == 1 else (low + high) / 2
+    for _ in range(comp_bench.STEPS):
+        middle = (low + high) / 2
         decided = middle > threshold if stuck is None else stuck
         trials.append((middle, 2 * HALF if decided else 1e-6))
-        if step > 1:
-            low, high = (low, middle) if decided else (middle, high)
+        low, high = (low, middle) if decided else (middle, high)
     return trials
 
 
@@ -97,11 +96,24 @@ def test_threshold_outside_the_bracket_fails():
 
 def test_stand_in_log_of_a_stuck_comparator_fails(capsys):
     assert comp_bench.main(["--log", str(CASES / "comp_never_flips.log")]) == 1
-    assert "offset" not in capsys.readouterr().out
+    out, err = capsys.readouterr()
+    assert "offset" not in out and "tap 3: the threshold is not bracketed" in err
+
+
+def test_threshold_in_the_outermost_step_fails():
+    resolution = 2 * comp_bench.BRACKET / 2 ** comp_bench.STEPS
+    with pytest.raises(BenchError, match="tap 6: the threshold is not bracketed"):
+        comp_bench.figures(log([0.0] * 6 + [comp_bench.BRACKET - resolution / 2, 0.0]))
+
+
+def test_search_cut_short_fails():
+    trials = search(0.0032)[:-1]
+    with pytest.raises(BenchError, match="bracket of 1.875 mV"):
+        comp_bench.threshold(trials, HALF)
 
 
 def test_undecided_latch_fails():
-    text = log(THRESHOLDS).replace(f"trial 4 {-comp_bench.BRACKET:.8g} 1e-06", f"trial 4 {-comp_bench.BRACKET:.8g} 0.55")
+    text = log(THRESHOLDS).replace("trial 4 0 1e-06", "trial 4 0 0.55")
     with pytest.raises(BenchError, match="undecided"):
         comp_bench.figures(text)
 
@@ -139,6 +151,14 @@ def test_deck_places_pmos_input_at_the_two_lowest_taps():
     cells = [line.split()[-1] for line in text.splitlines() if line.startswith("XD")]
     assert cells == ["comp_p", "comp_p"] + ["comp_n"] * 6
     assert "pulse(0 {vddd} 7e-10 0.1n 0.1n 3.869e-08 8.138e-08)" in text
+
+
+def test_search_and_timing_run_with_their_own_options():
+    lines = comp_bench.deck("header.spice", "cells.spice", 1, "stdcells.spice").splitlines()
+    search, timing = lines.index("option method=gear reltol=1e-3"), lines.index("option method=gear reltol=1e-4")
+    trials = [n for n, line in enumerate(lines) if line.startswith("tran ")]
+    assert search < trials[0] < timing < trials[1] and len(trials) == 2
+    assert lines[trials[0]] == "tran 0.16n 9e-09 0 1n"
 
 
 def test_simulated_stuck_comparator_fails(tmp_path, monkeypatch, capsys):

@@ -8,24 +8,34 @@ THRESHOLDS = [0.0032, -0.0021, 0.0007, -0.0113, 0.0151, 0.0, -0.0004, 0.0149]
 TIMES = [(1.9e-9, 1.8e-9), (2.1e-9, 2.0e-9)] + [(1.0e-9, 0.9e-9)] * 6
 
 
-def search(threshold, stuck=None):
-    """The trials that the bench's bisection makes on an ideal comparator."""
-    low, high = -flash8_bench.BRACKET, flash8_bench.BRACKET
+def search(threshold, centre=0.0, stuck=None):
+    """The trials that the bench's windowed bisection makes on an ideal comparator, and its final bracket."""
     trials = []
-    for step in range(flash8_bench.STEPS + 2):
-        middle = low if step == 0 else high if step == 1 else (low + high) / 2
-        decided = middle > threshold if stuck is None else stuck
-        trials.append((middle, 2 * HALF if decided else 1e-6))
-        if step > 1:
+
+    def bisect(low, high):
+        while high - low > flash8_bench.RESOLUTION * 1.001:
+            middle = (low + high) / 2
+            decided = middle > threshold if stuck is None else stuck
+            trials.append((middle, 2 * HALF if decided else 1e-6))
             low, high = (low, middle) if decided else (middle, high)
-    return trials
+        return low, high
+
+    low, high = bisect(centre - flash8_bench.WINDOW, centre + flash8_bench.WINDOW)
+    if all(volts < HALF for _, volts in trials):
+        high = flash8_bench.BRACKET
+    if all(volts > HALF for _, volts in trials):
+        low = -flash8_bench.BRACKET
+    return trials, bisect(low, high)
 
 
 def main_log(thresholds=THRESHOLDS, taps=TAPS, times=TIMES, stuck=None):
     lines = [f"half {HALF}"] + [f"tap {k} {taps[k]:.6g}" for k in range(8)]
+    centre, edge = 0.0, flash8_bench.BRACKET - flash8_bench.WINDOW
     for k in range(8):
-        lines += [f"trial {k} {middle:.8g} {volts:.6g}" for middle, volts in search(thresholds[k], stuck if k == 5 else None)]
+        trials, (low, high) = search(thresholds[k], centre, stuck if k == 5 else None)
+        lines += [f"trial {k} {middle:.8g} {volts:.6g}" for middle, volts in trials]
         lines.append(f"tdec {k} {times[k][0]:.6g} {times[k][1]:.6g}")
+        centre = min(max((low + high) / 2, -edge), edge)
     return "\n".join(lines) + "\n"
 
 
@@ -150,4 +160,42 @@ def test_deck_joins_one_more_string_and_loads_the_input():
     assert any(line.startswith("XCI vin vssa cap_cmim") for line in lines)
     instance = next(line for line in lines if line.startswith("XF ")).split()
     assert instance[1:5] == ["vin", "refp", "refn", "stb"] and instance[-1] == "flash8" and len(instance) == 26
-    assert "tran 0.5n 9.775e-07 0 2n" in text  # three narrow-mode strobes
+    assert "tran 0.5n 6.6e-07 0 10n" in text  # until 8 ns after the third narrow-mode strobe
+
+
+def test_window_takes_seven_trials():
+    rising = [0.0040, 0.0052, 0.0017, 0.0019, 0.0050, 0.0090, 0.0136, 0.0245]
+    counts = [line.split()[1] for line in main_log(rising).splitlines() if line.startswith("trial ")]
+    assert [counts.count(str(k)) for k in range(8)] == [7] * 8
+    counts = [line.split()[1] for line in main_log().splitlines() if line.startswith("trial ")]
+    assert counts.count("4") > 7  # 26 mV above the comparator below
+
+
+@pytest.mark.parametrize("far", [0.047, -0.066, 0.0795])
+def test_threshold_beyond_the_window_is_found(far):
+    thresholds = list(THRESHOLDS)
+    thresholds[4] = far
+    found = flash8_bench.figures(main_log(thresholds))
+    assert found["offset_t4_mv"] == pytest.approx(far * 1e3, abs=flash8_bench.RESOLUTION * 1e3)
+    assert found["offset_t5_mv"] == pytest.approx(0.0, abs=flash8_bench.RESOLUTION * 1e3)
+
+
+def test_threshold_beyond_the_range_fails():
+    thresholds = list(THRESHOLDS)
+    thresholds[6] = 0.085
+    with pytest.raises(BenchError, match="comparator 6: the threshold is not bracketed"):
+        flash8_bench.figures(main_log(thresholds))
+
+
+def test_search_cut_short_fails():
+    trials, _ = search(THRESHOLDS[0])
+    last = f"trial 0 {trials[-1][0]:.8g} {trials[-1][1]:.6g}"
+    text = main_log().replace(last + "\n", "")
+    with pytest.raises(BenchError, match="comparator 0: the search ended with a bracket"):
+        flash8_bench.figures(text)
+
+
+def test_deck_searches_each_window_then_the_range():
+    text = flash8_bench.deck("header.spice", "flash8.spice", 1, "stdcells.spice")
+    assert text.count("\nwhile hi - lo gt 0.000312812\n") == 16
+    assert text.count("\nlet lo = centre - 0.02\n") == 8
