@@ -14,20 +14,20 @@ In the last whole sign-off the comp bench cost 52.7 CPU-min (248 runs, 240 of th
 
 ## Cost
 
-Each deck below was taken from a `signoff sim` run and run again by hand with `rusage all` at its end (folder runs/comp/acct), typical corner, wide mode. Before and after ran one after the other on the machine shared with two other workers, whose load varied.
+Each deck below was taken from a `signoff sim` run and run again by hand with `rusage all` at its end, typical corner, wide mode. The comp CPU is the mean of two runs one after the other on the machine shared with two other workers (folder runs/comp/acct2). The two flash8 decks ran once each, side by side.
 
 | run | iterations | accepted points | rejected points | CPU (s) |
 |---|---|---|---|---|
-| comp nominal, before (before_typ_m1) | 8,825 | 1,645 | 497 | 20.1 |
-| comp nominal, after (after_comp_typ_m1_s5) | 6,405 | 984 | 249 | 14.5 |
-| comp sample 1, before (before_comp_typ_m1_s5) | 5,980 | 935 | 292 | 13.8 |
-| comp sample 1, after (after_comp_typ_m1_s5) | 3,130 | 319 | 46 | 8.1 |
-| flash8, before (before_f8_typ_m1) | 85,929 | 14,849 | 4,183 | 314.6 |
-| flash8, after (after_f8_typ_m1) | 58,273 | 10,003 | 2,869 | 178.1 |
+| comp nominal, before (before_typ_m1) | 8,825 | 1,645 | 497 | 16.3 |
+| comp nominal, after (after_comp_typ_m1_s5) | 6,405 | 984 | 249 | 13.3 |
+| comp sample 1, before (before_comp_typ_m1_s5) | 5,980 | 935 | 292 | 10.2 |
+| comp sample 1, after (after_comp_typ_m1_s5) | 3,130 | 319 | 46 | 5.1 |
+| flash8, before (before_f8_typ_m1) | 85,929 | 14,849 | 4,183 | 362.9 |
+| flash8, after (after_f8_typ_m1) | 58,273 | 10,003 | 2,869 | 224.6 |
 
-The comp sample with the six trials at reltol 1e-4 took 4,418 iterations, so reltol 1e-3 saves 29% there.
+The comp sample with its six trials at reltol 1e-4 took 4,418 iterations, so reltol 1e-3 saves 29% there. The timing run of the nominal comp run stays at about 3,200 iterations. At reltol 1e-3 it took half as many, but the decision times moved by up to 0.2 ns.
 
-A sign-off runs the comp bench 240 times as a mismatch sample and 8 times with its timing run. Scaled by the CPU of the hand runs, the 52.7 CPU-min become about 31. The flash8 runs were too far apart in time to compare their CPU, so we scale its 48.8 CPU-min by the iteration count, to about 33. Together that is about 64 CPU-min against 101.5 before, far from the 20 wanted. The rest of the cost is in the trials themselves. Each needs its operating point and 50 to 60 time points through the strobe edge and the regeneration of eight comparators, at four to seven iterations a point.
+A sign-off runs the comp bench 240 times as a mismatch sample and 8 times with its timing run. Scaled by the CPU above, its 52.7 CPU-min become about 27, and flash8's 48.8 CPU-min become about 30. Together that is about 57 CPU-min against 101.5 before, far from the 20 wanted. The rest of the cost is in the trials themselves. Each needs its operating point and 50 to 60 time points through the strobe edge and the regeneration of eight comparators, at four to seven iterations a point.
 
 ## Figures
 
@@ -57,7 +57,7 @@ Unless named otherwise, these were hand runs of the comp deck at typ in the wide
 - **Trapezoidal integration** at reltol 1e-3 cost 20% fewer iterations than gear at the same reltol (s_trap_rel3 against s_rel3), with the decisions of reltol 1e-4. Through `signoff sim` it stopped one mismatch sample at typ with "timestep too small" 1.2 ns after the strobe. That run's folder was not kept.
 - **Reltol 1e-3 on flash8.** On the extracted core four trials of the comparator at 0.725 V stopped with "timestep too small" at the strobe edge and left Q at its metastable operating point (runs/comp/try2, and runs/comp/f6 for that comparator alone). The flash8 trials therefore keep reltol 1e-4.
 - **Reltol 2e-3 and 5e-3** with trapezoidal integration moved one threshold by a step (u_rel2), and two by about 8 mV and four more by a step (u_rel5).
-- **An earlier strobe** (0.5 ns instead of 1 ns) saved 14% of the iterations of the trapezoidal search (t_e2_r8 against s_trap_rel3). We dropped it when a flash8 run stopped at its strobe edge (runs/comp/try1), and found only afterwards that reltol 1e-3 caused that stop. The comp runs with the earlier strobe at reltol 1e-3 (runs/comp/try1) stayed within one step of the runs before, as those with 1 ns do. It was not run again for lack of time and stays open.
+- **An earlier strobe** (0.5 ns instead of 1 ns) saved 14% of the iterations of the trapezoidal search (t_e2_r8 against s_trap_rel3), but only 6% of a comp sample at reltol 1e-3 (runs/comp/s1 against after_comp_typ_m1_s5). A flash8 run with it stopped at its strobe edge (runs/comp/try1), which reltol 1e-3 in the trials turned out to cause. For the small gain the strobe stays at 1 ns.
 - **Shorter trials.** Reading Q 3.5 ns after the strobe saved a quarter of the transient iterations (t_tr3_s04), but at slow_cold a comparator near its threshold may not have decided by then. The trials still read Q after 8 ns.
 - **Source stepping for the operating point** (`gminsteps=0`) took 88 iterations instead of 136, but it leaves the SR latches decided at random, where gmin stepping leaves them metastable as before. It was not taken.
 - Node sets from a first operating point, a smaller first step, a larger step limit in the trials, itl4, and abstol with vntol changed the count by less than 3% or raised it.
