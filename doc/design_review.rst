@@ -218,3 +218,9 @@ while building and simulating.
      - reset holds the CMFB node at VR
      - startup row, narrow mode
      - fixed
+   * - S5
+     - a comparator's threshold depends on how long it rested since its last strobe, by up to 7.5 mV with a strobe every 13 ns and by one 0.94 mV search step with one every 50 ns, while the comparator bench measures each threshold from rest and the quantizer strobes every 81.4 or 325.5 ns
+     - minor
+     - not fixed yet; the StrongARM's tail node, the one internal node its reset does not precharge, is the first suspect
+     - a search with periodic strobes at the quantizer's period against the search from rest (doc/notes/comp-bench_cost.md)
+     - open, listed as comp_memory
