@@ -15,6 +15,15 @@ Vinn inn_src 0 sin(0.6 -0.1 {1/(128*period)} {trelease})
 Rinp inp_src inp 100
 Rinn inn_src inn 100
 
+* CLOCK EDGE
+* The synthesised logic's clock tree and registers switch within 1 ns of the rising CLK
+* edge. The wide run at typical stopped there with "timestep too small", 0.35 ns after
+* the edge, so breakpoints come every 0.125 ns through it.
+Vedge edge 0 pulse(0 1 {tfirst + 0.125n} 0.125n 0.125n 0.125n {period})
+Redge edge 0 1k
+Vedge2 edge2 0 pulse(0 1 {tfirst + 0.625n} 0.125n 0.125n 0.125n {period})
+Redge2 edge2 0 1k
+
 * LOGIC WINDOW
 * The synthesised logic settles up to about 8 ns after the rising CLK edge, after the
 * strobe, so breakpoints come every 0.25 ns up to 8.9 ns here. They sit 0.125 ns off

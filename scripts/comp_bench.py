@@ -14,10 +14,9 @@ STEPS = 6           # bisection steps, 0.94 mV final bracket
 OVERDRIVE = 0.005
 STROBE_AT = 1e-9    # first strobe edge in every run
 TRIAL_NS = 8        # a trial reads Q this long after its strobe
-# The trials run at reltol 1e-3, which costs 30% fewer iterations than 1e-4 and moved 6 of 72
-# thresholds by one step. Trapezoidal integration cost fewer still, but stopped a mismatch sample
-# with "timestep too small" during regeneration.
-SEARCH_OPTIONS = "method=gear reltol=1e-3"
+# The trials keep reltol 1e-4. At 1e-3 a mismatch sample at slow_hot stopped with "timestep too
+# small" at the strobe edge, and trapezoidal integration stopped another during regeneration.
+SEARCH_OPTIONS = "method=gear reltol=1e-4"
 TIMING_OPTIONS = "method=gear reltol=1e-4"
 TIMING_STEP_NS = 10  # maximum step of a timing run, whose strobe edges are breakpoints
 

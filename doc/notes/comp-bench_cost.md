@@ -7,7 +7,7 @@ In the last whole sign-off the comp bench cost 52.7 CPU-min (248 runs, 240 of th
 ## Changes
 
 - The bisection starts from the middle of the range and never tries its edges. A threshold is accepted only where some trial gave Q = 0 and some gave Q = 1, and the final bracket must be no wider than the resolution, so a comparator that never flips still fails. The comp bench needs 6 trials for its 0.94 mV bracket instead of 8. A threshold within one step of the range's edge now fails as well.
-- The comp trials run at reltol 1e-3. The timing run goes back to gear at reltol 1e-4.
+- The comp trials ran at reltol 1e-3 at first, and are back at 1e-4 (below).
 - The comp bench takes the tap voltages and mid-rail from the first trial's operating point instead of a separate `op`.
 - flash8 searches each comparator first in a window of ±20 mV around the threshold of the comparator below it, which takes 7 trials for its 0.31 mV bracket instead of 11. Where the window holds no threshold, the search goes on from the window's edge to the edge of the ±80 mV range. Neighbouring thresholds differ by at most 10.9 mV at typ and fast_hot, so none of our runs needed the second stage.
 - The timing runs take a maximum step of 10 ns instead of 2 ns. The strobe and input edges are breakpoints. The flash8 timing run ends 8 ns after its third strobe, since it measures no supply current.
@@ -63,3 +63,7 @@ Unless named otherwise, these were hand runs of the comp deck at typ in the wide
 - Node sets from a first operating point, a smaller first step, a larger step limit in the trials, itl4, and abstol with vntol changed the count by less than 3% or raised it.
 
 A smaller first bracket in the comp bench was not tried. Its mismatch samples reach -11 mV at slow_cold (after_comp_sc_m1_s30), so a window of ±15 mV would often need its second stage, which the eight comparators searched side by side would all wait for.
+
+## Reltol 1e-3 in the clean-clone sign-off
+
+In the clean-clone sign-off of commit 14058a9 one mismatch sample of the comp bench at reltol 1e-3 (slow_hot, narrow mode, sample 30) stopped with "timestep too small" 0.5 ns after its strobe edge, at a node of the strobe buffer, and left the comparator at 0.425 V undecided. Its rows had no figure, and the models configuration ended SIGNOFF FAIL. The trials are back at reltol 1e-4, which leaves the bench at about 4,400 iterations a sample (about 7 s) and the sign-off's comp share near 33 CPU-min. The whole comp bench at every corner with 30 samples was run again at 1e-4 through `signoff sim` (run s27/comp).
