@@ -149,9 +149,9 @@ while building and simulating.
    * - R15
      - eight sign-off runs stopped with "timestep too small" just after a clock edge
      - serious
-     - latch states set at the operating point, breakpoints every 0.5 ns through the strobe window and after the falling edge, reset released in phase 1 (doc/notes/core-convergence_stops.md)
+     - latch states set at the operating point, breakpoints every 0.25 ns through the strobe's first 4 ns and every 0.5 ns on and after the falling edge, breakpoints through the rising clock edge where the logic runs as transistors, reset released in phase 1 (doc/notes/core-convergence_stops.md)
      - the whole sign-off with a figure for every row
-     - open: 28 of 30 whole-circuit runs ran through in the clean-clone sign-off of 894fafd, and the two narrow runs at typical that stopped are listed
+     - open: in the clean-clone sign-off of 14058a9 every sine, dc and startup run ran through, and the wide supply run stopped at a rising clock edge; its mend is checked by a supply run at typical, not yet by a whole sign-off
    * - R16
      - every whole-circuit run warned that the rsil straps at the OTA outputs exceed the kit's current density
      - minor

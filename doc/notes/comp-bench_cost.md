@@ -66,4 +66,4 @@ A smaller first bracket in the comp bench was not tried. Its mismatch samples re
 
 ## Reltol 1e-3 in the clean-clone sign-off
 
-In the clean-clone sign-off of commit 14058a9 one mismatch sample of the comp bench at reltol 1e-3 (slow_hot, narrow mode, sample 30) stopped with "timestep too small" 0.5 ns after its strobe edge, at a node of the strobe buffer, and left the comparator at 0.425 V undecided. Its rows had no figure, and the models configuration ended SIGNOFF FAIL. The trials are back at reltol 1e-4, which leaves the bench at about 4,400 iterations a sample (about 7 s) and the sign-off's comp share near 33 CPU-min. The whole comp bench at every corner with 30 samples was run again at 1e-4 through `signoff sim` (run s27/comp).
+In the clean-clone sign-off of commit 14058a9 one mismatch sample of the comp bench at reltol 1e-3 (slow_hot, narrow mode, sample 30) stopped with "timestep too small" 0.5 ns after its strobe edge, at a node of the strobe buffer, and left the comparator at 0.425 V undecided. Its rows had no figure, and the models configuration ended SIGNOFF FAIL. The trials are back at reltol 1e-4, which leaves the bench at about 4,400 iterations a sample. The whole comp bench at every corner with 30 samples was run again at 1e-4 through `signoff sim` (run s27/comp, five runs at a time beside two supply runs): all 248 runs gave their figures, the same as in the clean-clone sign-off of de6c79d to the last digit printed (comp_offset_low 3.695 mV at fast_hot, comp_offset_t1 2.307 mV), and the runs took 45.9 minutes of elapsed time together, against 52.7 in that sign-off.

@@ -33,3 +33,7 @@ Both rows are listed in signoff/pending. The cure at the cause is a smaller kick
 The same two decks with the earlier breakpoints, every 0.25 ns from 1 to 4.75 ns after the rising edge and every 0.5 ns on to 8.5 ns, both ran through (runs stop/sine_typ_mode_0 and stop/idd_typ_mode_0): the narrow sine run gave 0.0937 %FS and the narrow supply run 181.9 uA. Going back to that spacing costs the 14% that the wider spacing saved, and every other run has to be shown to run through with it in a whole sign-off before the two rows leave the list.
 
 The breakpoints are back at 0.25 ns from 1 to 4.75 ns after each rising edge. With them and with flash8's extracted core in the whole circuit, both narrow runs at typical ran all their cycles through `signoff sim`: the sine run gave 0.0982 %FS at 10.5 s a cycle and the supply run 183.9 uA at 38.9 s a cycle (runs s26/sine_n and s26/idd_n). The two rows left the pending list. The models configuration went back to the schematic quantizer for its CPU (the layout item of signoff/pending), where the same two decks had run through at this spacing before (runs stop/sine_typ_mode_0 and stop/idd_typ_mode_0).
+
+## Stops in the clean-clone sign-off of commit 14058a9
+
+With the breakpoints every 0.25 ns, all five sine runs, all fifteen dc runs, the eight startup runs and the narrow supply run ran through. The wide supply run at typical, with the logic as transistors, stopped 0.35 ns after the rising CLK edge of cycle 14 ("trouble with node vrefp", step 4e-21 s), where the synthesised logic's clock buffers and registers switch and no breakpoint was set. That edge is now covered by breakpoints every 0.125 ns for its first nanosecond in benches/idd.sp, and both supply runs at typical were run again through `signoff sim` (run s27/idd).
