@@ -86,7 +86,7 @@ not yet by a whole sign-off.
 | settle_int2_wide | <= 35 ns | 27.43 ns | slow_cold mode=1 | schematic |
 | settle_int1_narrow | <= 140 ns | 87.15 ns | slow_hot mode=0 | schematic |
 | settle_int2_narrow | <= 140 ns | 51.45 ns | slow_hot mode=0 | schematic |
-| idd_wide | <= 1000 uA | IDD_WIDE | typ mode=1 | schematic, run s27/idd |
+| idd_wide | <= 1000 uA | 670.1 uA | typ mode=1 | schematic, run s27/idd |
 | idd_narrow | <= 350 uA | 181.9 uA | typ mode=0 | schematic |
 | startup | <= 50 mV | 28.22 mV | slow_cold mode=1 | schematic |
 | startup_reset_diff (project) | <= 10 mV | 0.0035 mV | slow_cold mode=1 | schematic |
