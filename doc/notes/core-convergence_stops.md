@@ -36,4 +36,4 @@ The breakpoints are back at 0.25 ns from 1 to 4.75 ns after each rising edge. Wi
 
 ## Stops in the clean-clone sign-off of commit 14058a9
 
-With the breakpoints every 0.25 ns, all five sine runs, all fifteen dc runs, the eight startup runs and the narrow supply run ran through. The wide supply run at typical, with the logic as transistors, stopped 0.35 ns after the rising CLK edge of cycle 14 ("trouble with node vrefp", step 4e-21 s), where the synthesised logic's clock buffers and registers switch and no breakpoint was set. That edge is now covered by breakpoints every 0.125 ns for its first nanosecond in benches/idd.sp, and both supply runs at typical were run again through `signoff sim` (run s27/idd).
+With the breakpoints every 0.25 ns, all five sine runs, all fifteen dc runs, the eight startup runs and the narrow supply run ran through. The wide supply run at typical, with the logic as transistors, stopped 0.35 ns after the rising CLK edge of cycle 14 ("trouble with node vrefp", step 4e-21 s), where the synthesised logic's clock buffers and registers switch and no breakpoint was set. That edge is now covered by breakpoints every 0.125 ns for its first nanosecond in benches/idd.sp, and both supply runs at typical were run again through `signoff sim` (run s27/idd). Both ran all 24 cycles: 670.1 uA in the wide mode and 183.0 uA in the narrow mode, against 181.9 uA for the narrow run of the sign-off, whose time points the new breakpoints moved. A whole sign-off has yet to show that no other run stops with them.
