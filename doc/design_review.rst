@@ -221,6 +221,6 @@ while building and simulating.
    * - S5
      - a comparator's threshold depends on how long it rested since its last strobe, by up to 7.5 mV with a strobe every 13 ns and by one 0.94 mV search step with one every 50 ns, while the comparator bench measures each threshold from rest and the quantizer strobes every 81.4 or 325.5 ns
      - minor
-     - not fixed yet; the StrongARM's tail node, the one internal node its reset does not precharge, is the first suspect
+     - not fixed yet; the memory is on the StrongARM's tail node, which its reset does not precharge, 0.573 V at the operating point where the searches start against 0.42 to 0.54 V after 13 ns to 1 us of rest
      - a search with periodic strobes at the quantizer's period against the search from rest (doc/notes/comp-bench_cost.md)
      - open, listed as comp_memory

@@ -53,7 +53,7 @@ The flash8 windows put the final brackets on another grid than the old search, s
 
 Unless named otherwise, these were hand runs of the comp deck at typ in the wide mode, with the old eight trials, in runs/comp/x.
 
-- **All steps in one transient (successive approximation).** The search ran in one `tran` with a strobe every cycle. It stopped at the end of each cycle (`stop when time = ...`), set the next inputs from the decisions with `alter`, and resumed. The falling strobe edge resets all eight StrongARMs and costs about 60 accepted points at reltol 1e-4 (sar1), so a cycle cost as much as a trial from rest with its operating point. The thresholds also depend on how long the comparator rested since its last strobe. With 13 ns cycles they moved by up to 7.5 mV (sar_13_tr), with 50 ns cycles by one step on six comparators (sar_50_tr4), and only after about 1 us of rest by one step on one comparator (sar_1000_tr50). That run cost 358 iterations a cycle against 363 a trial from rest at the same tolerances (t_e2_r8). We did not trace which node holds the memory. The tail node is the one internal node of the StrongARM that its reset switches do not precharge.
+- **All steps in one transient (successive approximation).** The search ran in one `tran` with a strobe every cycle. It stopped at the end of each cycle (`stop when time = ...`), set the next inputs from the decisions with `alter`, and resumed. The falling strobe edge resets all eight StrongARMs and costs about 60 accepted points at reltol 1e-4 (sar1), so a cycle cost as much as a trial from rest with its operating point. The thresholds also depend on how long the comparator rested since its last strobe. With 13 ns cycles they moved by up to 7.5 mV (sar_13_tr), with 50 ns cycles by one step on six comparators (sar_50_tr4), and only after about 1 us of rest by one step on one comparator (sar_1000_tr50). That run cost 358 iterations a cycle against 363 a trial from rest at the same tolerances (t_e2_r8). The memory was traced afterwards in hand runs of comp_n alone at 0.525 V, typical (runs s27/mem): the StrongARM's tail node, which its reset does not precharge, sits at 0.573 V at the operating point where every trial starts, and after a strobe recovers from 0 V only to 0.419, 0.457, 0.506 and 0.537 V in 13, 50, 300 and 1,000 ns.
 - **Trapezoidal integration** at reltol 1e-3 cost 20% fewer iterations than gear at the same reltol (s_trap_rel3 against s_rel3), with the decisions of reltol 1e-4. Through `signoff sim` it stopped one mismatch sample at typ with "timestep too small" 1.2 ns after the strobe. That run's folder was not kept.
 - **Reltol 1e-3 on flash8.** On the extracted core four trials of the comparator at 0.725 V stopped with "timestep too small" at the strobe edge and left Q at its metastable operating point (runs/comp/try2, and runs/comp/f6 for that comparator alone). The flash8 trials therefore keep reltol 1e-4.
 - **Reltol 2e-3 and 5e-3** with trapezoidal integration moved one threshold by a step (u_rel2), and two by about 8 mV and four more by a step (u_rel5).
