@@ -172,208 +172,52 @@ vperiod period 0 {T}
 .control
 run
 let per = v(period)[0]
-let x1 = v(x1p) - v(x1n)
-let x2 = v(x2p) - v(x2n)
 let index = vector(length(time))
 let int1_ns = 0
 let int2_ns = 0
 
-* int1_up
-let ts = (1+0.5)*per+1.65e-9
-let te = (1+1)*per-1.8e-9
-let tb = (1+0.5)*per+1.0e-9
-meas tran int1_up_final find x1 at=$&te
-meas tran int1_up_start find x1 at=$&tb
-let band = 1e-3*abs(int1_up_final - int1_up_start)
-let err = abs(x1 - int1_up_final) - band
-let k = vecmax((time gt ts) * (time lt te) * (err gt 0) * index)
-let int1_up_ns = 0
-if k > 0
-let int1_up_ns = 1e9*(time[k] - ts)
-if err[k+1] < 0
-let int1_up_ns = 1e9*(time[k] + (time[k+1] - time[k])*err[k]/(err[k] - err[k+1]) - ts)
-end
-end
-let int1_up_step_mv = 1e3*(int1_up_final - int1_up_start)
-print int1_up_ns int1_up_step_mv
-if int1_up_ns > int1_ns
-let int1_ns = int1_up_ns
-end
-
-* int1_down
-let ts = (5+0.5)*per+1.65e-9
-let te = (5+1)*per-1.8e-9
-let tb = (5+0.5)*per+1.0e-9
-meas tran int1_down_final find x1 at=$&te
-meas tran int1_down_start find x1 at=$&tb
-let band = 1e-3*abs(int1_down_final - int1_down_start)
-let err = abs(x1 - int1_down_final) - band
-let k = vecmax((time gt ts) * (time lt te) * (err gt 0) * index)
-let int1_down_ns = 0
-if k > 0
-let int1_down_ns = 1e9*(time[k] - ts)
-if err[k+1] < 0
-let int1_down_ns = 1e9*(time[k] + (time[k+1] - time[k])*err[k]/(err[k] - err[k+1]) - ts)
-end
-end
-let int1_down_step_mv = 1e3*(int1_down_final - int1_down_start)
-print int1_down_ns int1_down_step_mv
-if int1_down_ns > int1_ns
-let int1_ns = int1_down_ns
-end
-
-* int1_up2
-let ts = (10+0.5)*per+1.65e-9
-let te = (10+1)*per-1.8e-9
-let tb = (10+0.5)*per+1.0e-9
-meas tran int1_up2_final find x1 at=$&te
-meas tran int1_up2_start find x1 at=$&tb
-let band = 1e-3*abs(int1_up2_final - int1_up2_start)
-let err = abs(x1 - int1_up2_final) - band
-let k = vecmax((time gt ts) * (time lt te) * (err gt 0) * index)
-let int1_up2_ns = 0
-if k > 0
-let int1_up2_ns = 1e9*(time[k] - ts)
-if err[k+1] < 0
-let int1_up2_ns = 1e9*(time[k] + (time[k+1] - time[k])*err[k]/(err[k] - err[k+1]) - ts)
-end
-end
-let int1_up2_step_mv = 1e3*(int1_up2_final - int1_up2_start)
-print int1_up2_ns int1_up2_step_mv
-if int1_up2_ns > int1_ns
-let int1_ns = int1_up2_ns
-end
-
-* int1_mid_pos
-let ts = 4*per+1.65e-9
-let te = (4+0.5)*per-1.8e-9
-let tb = 4*per+1.0e-9
-meas tran int1_mid_pos_final find x1 at=$&te
-meas tran int1_mid_pos_start find x1 at=$&tb
+* EVENTS
+* Phase edge in periods and integrator of each event. Phase 2 edges (half periods)
+* take a band of 0.1% of the step, phase 1 edges a fixed 0.25 mV.
+compose edges values 1.5 5.5 10.5 4 5 9 10 3.5 8.5
+compose stage values 1 1 1 1 1 1 1 2 2
+let count = 0
+foreach event int1_up int1_down int1_up2 int1_mid_pos int1_kick_pos int1_mid_neg int1_kick_neg int2_up int2_down
+let edge = edges[count]*per
+let second = stage[count] eq 2
+let y = (v(x1p) - v(x1n))*(1 - second) + (v(x2p) - v(x2n))*second
+let ts = edge + 1.65e-9
+let te = edge + 0.5*per - 1.8e-9
+let tb = edge + 1.0e-9
+meas tran {$event}_final find y at=$&te
+meas tran {$event}_start find y at=$&tb
 let band = 0.00025
-let err = abs(x1 - int1_mid_pos_final) - band
+if edges[count] - floor(edges[count]) > 0.25
+let band = 1e-3*abs({$event}_final - {$event}_start)
+end
+let err = abs(y - {$event}_final) - band
 let k = vecmax((time gt ts) * (time lt te) * (err gt 0) * index)
-let int1_mid_pos_ns = 0
+let ns = 0
 if k > 0
-let int1_mid_pos_ns = 1e9*(time[k] - ts)
+let ns = 1e9*(time[k] - ts)
 if err[k+1] < 0
-let int1_mid_pos_ns = 1e9*(time[k] + (time[k+1] - time[k])*err[k]/(err[k] - err[k+1]) - ts)
+let ns = 1e9*(time[k] + (time[k+1] - time[k])*err[k]/(err[k] - err[k+1]) - ts)
 end
 end
-let int1_mid_pos_step_mv = 1e3*(int1_mid_pos_final - int1_mid_pos_start)
-print int1_mid_pos_ns int1_mid_pos_step_mv
-if int1_mid_pos_ns > int1_ns
-let int1_ns = int1_mid_pos_ns
+* ngspice keeps the braces of a substituted name in an if, so the tests use ns.
+let {$event}_ns = ns
+let {$event}_step_mv = 1e3*({$event}_final - {$event}_start)
+print {$event}_ns {$event}_step_mv
+if second
+if ns > int2_ns
+let int2_ns = ns
 end
-
-* int1_kick_pos
-let ts = 5*per+1.65e-9
-let te = (5+0.5)*per-1.8e-9
-let tb = 5*per+1.0e-9
-meas tran int1_kick_pos_final find x1 at=$&te
-meas tran int1_kick_pos_start find x1 at=$&tb
-let band = 0.00025
-let err = abs(x1 - int1_kick_pos_final) - band
-let k = vecmax((time gt ts) * (time lt te) * (err gt 0) * index)
-let int1_kick_pos_ns = 0
-if k > 0
-let int1_kick_pos_ns = 1e9*(time[k] - ts)
-if err[k+1] < 0
-let int1_kick_pos_ns = 1e9*(time[k] + (time[k+1] - time[k])*err[k]/(err[k] - err[k+1]) - ts)
+else
+if ns > int1_ns
+let int1_ns = ns
 end
 end
-let int1_kick_pos_step_mv = 1e3*(int1_kick_pos_final - int1_kick_pos_start)
-print int1_kick_pos_ns int1_kick_pos_step_mv
-if int1_kick_pos_ns > int1_ns
-let int1_ns = int1_kick_pos_ns
-end
-
-* int1_mid_neg
-let ts = 9*per+1.65e-9
-let te = (9+0.5)*per-1.8e-9
-let tb = 9*per+1.0e-9
-meas tran int1_mid_neg_final find x1 at=$&te
-meas tran int1_mid_neg_start find x1 at=$&tb
-let band = 0.00025
-let err = abs(x1 - int1_mid_neg_final) - band
-let k = vecmax((time gt ts) * (time lt te) * (err gt 0) * index)
-let int1_mid_neg_ns = 0
-if k > 0
-let int1_mid_neg_ns = 1e9*(time[k] - ts)
-if err[k+1] < 0
-let int1_mid_neg_ns = 1e9*(time[k] + (time[k+1] - time[k])*err[k]/(err[k] - err[k+1]) - ts)
-end
-end
-let int1_mid_neg_step_mv = 1e3*(int1_mid_neg_final - int1_mid_neg_start)
-print int1_mid_neg_ns int1_mid_neg_step_mv
-if int1_mid_neg_ns > int1_ns
-let int1_ns = int1_mid_neg_ns
-end
-
-* int1_kick_neg
-let ts = 10*per+1.65e-9
-let te = (10+0.5)*per-1.8e-9
-let tb = 10*per+1.0e-9
-meas tran int1_kick_neg_final find x1 at=$&te
-meas tran int1_kick_neg_start find x1 at=$&tb
-let band = 0.00025
-let err = abs(x1 - int1_kick_neg_final) - band
-let k = vecmax((time gt ts) * (time lt te) * (err gt 0) * index)
-let int1_kick_neg_ns = 0
-if k > 0
-let int1_kick_neg_ns = 1e9*(time[k] - ts)
-if err[k+1] < 0
-let int1_kick_neg_ns = 1e9*(time[k] + (time[k+1] - time[k])*err[k]/(err[k] - err[k+1]) - ts)
-end
-end
-let int1_kick_neg_step_mv = 1e3*(int1_kick_neg_final - int1_kick_neg_start)
-print int1_kick_neg_ns int1_kick_neg_step_mv
-if int1_kick_neg_ns > int1_ns
-let int1_ns = int1_kick_neg_ns
-end
-
-* int2_up
-let ts = (3+0.5)*per+1.65e-9
-let te = (3+1)*per-1.8e-9
-let tb = (3+0.5)*per+1.0e-9
-meas tran int2_up_final find x2 at=$&te
-meas tran int2_up_start find x2 at=$&tb
-let band = 1e-3*abs(int2_up_final - int2_up_start)
-let err = abs(x2 - int2_up_final) - band
-let k = vecmax((time gt ts) * (time lt te) * (err gt 0) * index)
-let int2_up_ns = 0
-if k > 0
-let int2_up_ns = 1e9*(time[k] - ts)
-if err[k+1] < 0
-let int2_up_ns = 1e9*(time[k] + (time[k+1] - time[k])*err[k]/(err[k] - err[k+1]) - ts)
-end
-end
-let int2_up_step_mv = 1e3*(int2_up_final - int2_up_start)
-print int2_up_ns int2_up_step_mv
-if int2_up_ns > int2_ns
-let int2_ns = int2_up_ns
-end
-
-* int2_down
-let ts = (8+0.5)*per+1.65e-9
-let te = (8+1)*per-1.8e-9
-let tb = (8+0.5)*per+1.0e-9
-meas tran int2_down_final find x2 at=$&te
-meas tran int2_down_start find x2 at=$&tb
-let band = 1e-3*abs(int2_down_final - int2_down_start)
-let err = abs(x2 - int2_down_final) - band
-let k = vecmax((time gt ts) * (time lt te) * (err gt 0) * index)
-let int2_down_ns = 0
-if k > 0
-let int2_down_ns = 1e9*(time[k] - ts)
-if err[k+1] < 0
-let int2_down_ns = 1e9*(time[k] + (time[k+1] - time[k])*err[k]/(err[k] - err[k+1]) - ts)
-end
-end
-let int2_down_step_mv = 1e3*(int2_down_final - int2_down_start)
-print int2_down_ns int2_down_step_mv
-if int2_down_ns > int2_ns
-let int2_ns = int2_down_ns
+let count = count + 1
 end
 
 print int1_ns

@@ -172,54 +172,14 @@ ac dec 20 1k 3g
 
 * OPERATING POINT
 * Every output and summing-node common mode must sit within 20 mV of VCM in both
-* phases, or the run is void.
-let cm = abs((op1.v(xloop1.x1p) + op1.v(xloop1.x1n))/2 - op1.v(vcm))
+* phases, or the run is void. Plot op1 holds phase 2 and op3 phase 1.
+foreach plot op1 op3
+foreach node xloop1.x1 xloop1.xint1.sum xloop1.x2 xloop1.xint2.sum xloop2.x2 xloop2.xint2.sum
+let cm = abs(({$plot}.v({$node}p) + {$plot}.v({$node}n))/2 - {$plot}.v(vcm))
 if cm > 0.02
-  echo Error: output common mode of xloop1.xint1 in phase 2 is $&cm V from VCM
+  echo Error: common mode of {$node}p and {$node}n in {$plot} is $&cm V from VCM
 end
-let cm = abs((op1.v(xloop1.xint1.sump) + op1.v(xloop1.xint1.sumn))/2 - op1.v(vcm))
-if cm > 0.02
-  echo Error: input common mode of xloop1.xint1 in phase 2 is $&cm V from VCM
 end
-let cm = abs((op1.v(xloop1.x2p) + op1.v(xloop1.x2n))/2 - op1.v(vcm))
-if cm > 0.02
-  echo Error: output common mode of xloop1.xint2 in phase 2 is $&cm V from VCM
-end
-let cm = abs((op1.v(xloop1.xint2.sump) + op1.v(xloop1.xint2.sumn))/2 - op1.v(vcm))
-if cm > 0.02
-  echo Error: input common mode of xloop1.xint2 in phase 2 is $&cm V from VCM
-end
-let cm = abs((op1.v(xloop2.x2p) + op1.v(xloop2.x2n))/2 - op1.v(vcm))
-if cm > 0.02
-  echo Error: output common mode of xloop2.xint2 in phase 2 is $&cm V from VCM
-end
-let cm = abs((op1.v(xloop2.xint2.sump) + op1.v(xloop2.xint2.sumn))/2 - op1.v(vcm))
-if cm > 0.02
-  echo Error: input common mode of xloop2.xint2 in phase 2 is $&cm V from VCM
-end
-let cm = abs((op3.v(xloop1.x1p) + op3.v(xloop1.x1n))/2 - op3.v(vcm))
-if cm > 0.02
-  echo Error: output common mode of xloop1.xint1 in phase 1 is $&cm V from VCM
-end
-let cm = abs((op3.v(xloop1.xint1.sump) + op3.v(xloop1.xint1.sumn))/2 - op3.v(vcm))
-if cm > 0.02
-  echo Error: input common mode of xloop1.xint1 in phase 1 is $&cm V from VCM
-end
-let cm = abs((op3.v(xloop1.x2p) + op3.v(xloop1.x2n))/2 - op3.v(vcm))
-if cm > 0.02
-  echo Error: output common mode of xloop1.xint2 in phase 1 is $&cm V from VCM
-end
-let cm = abs((op3.v(xloop1.xint2.sump) + op3.v(xloop1.xint2.sumn))/2 - op3.v(vcm))
-if cm > 0.02
-  echo Error: input common mode of xloop1.xint2 in phase 1 is $&cm V from VCM
-end
-let cm = abs((op3.v(xloop2.x2p) + op3.v(xloop2.x2n))/2 - op3.v(vcm))
-if cm > 0.02
-  echo Error: output common mode of xloop2.xint2 in phase 1 is $&cm V from VCM
-end
-let cm = abs((op3.v(xloop2.xint2.sump) + op3.v(xloop2.xint2.sumn))/2 - op3.v(vcm))
-if cm > 0.02
-  echo Error: input common mode of xloop2.xint2 in phase 1 is $&cm V from VCM
 end
 
 * LOOP GAIN

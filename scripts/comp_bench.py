@@ -14,10 +14,6 @@ STEPS = 6           # bisection steps, 0.94 mV final bracket
 OVERDRIVE = 0.005
 STROBE_AT = 1e-9    # first strobe edge in every run
 TRIAL_NS = 8        # a trial reads Q this long after its strobe
-# The trials keep reltol 1e-4. At 1e-3 a mismatch sample at slow_hot stopped with "timestep too
-# small" at the strobe edge, and trapezoidal integration stopped another during regeneration.
-SEARCH_OPTIONS = "method=gear reltol=1e-4"
-TIMING_OPTIONS = "method=gear reltol=1e-4"
 TIMING_STEP_NS = 10  # maximum step of a timing run, whose strobe edges are breakpoints
 
 # The ladder is flash8's own, read from its schematic netlist. The bench joins two strings
@@ -78,6 +74,8 @@ def deck(header, netlist, mode, stdcells, timing=True):
     for k in range(8):
         lines += [*input_sources(k, period), f"RI{k} drive{k} in{k} {SOURCE_OHMS}",
                   f"XD{k} in{k} tap{k} stb q{k} vdda vssa vddd vssa {CELLS[k]}"]
+    # Search and timing share these. At reltol 1e-3 a mismatch sample at slow_hot stopped with
+    # "timestep too small" at the strobe edge, and trapezoidal integration stopped another in regeneration.
     lines += [".options method=gear reltol=1e-4", ".control", control(period, timing), ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -92,7 +90,7 @@ def control(period, timing=True):
     lines += ["let half = 0", "let step = 0"]
 
     # search, with the mismatch sample kept since nothing is parsed again
-    lines += [f"option {SEARCH_OPTIONS}", f"while step lt {STEPS}"]
+    lines += [f"while step lt {STEPS}"]
     lines += [f"let mid{k} = (lo{k} + hi{k})/2" for k in taps]
     # The timing source in series sits at -5 mV until after the first strobe, so the trials add it back.
     lines += [f"let level{k} = {TAPS[k]:.3f} + {OVERDRIVE} + mid{k}" for k in taps]
@@ -110,7 +108,6 @@ def control(period, timing=True):
         return "\n".join(lines)
 
     # decision time
-    lines += [f"option {TIMING_OPTIONS}"]
     lines += [f"let level{k} = {TAPS[k]:.3f} + (lo{k} + hi{k})/2" for k in taps]
     lines += [f"alter vd{k} dc = $&level{k}" for k in taps]
     second, third, end = STROBE_AT + period, STROBE_AT + 2 * period, STROBE_AT + 3 * period

@@ -153,13 +153,12 @@ def test_deck_places_pmos_input_at_the_two_lowest_taps():
     assert "pulse(0 {vddd} 7e-10 0.1n 0.1n 3.869e-08 8.138e-08)" in text
 
 
-def test_search_and_timing_run_with_their_own_options():
+def test_search_and_timing_runs_follow_the_options():
     lines = comp_bench.deck("header.spice", "cells.spice", 1, "stdcells.spice").splitlines()
-    search = lines.index(f"while step lt {comp_bench.STEPS}") - 1
-    assert lines[search] == f"option {comp_bench.SEARCH_OPTIONS}"
-    timing = lines.index(f"option {comp_bench.TIMING_OPTIONS}", search + 1)
+    options = lines.index(".options method=gear reltol=1e-4")
+    search = lines.index(f"while step lt {comp_bench.STEPS}")
     trials = [n for n, line in enumerate(lines) if line.startswith("tran ")]
-    assert search < trials[0] < timing < trials[1] and len(trials) == 2
+    assert options < search < trials[0] < trials[1] and len(trials) == 2
     assert lines[trials[0]] == "tran 0.16n 9e-09 0 1n"
 
 
