@@ -84,4 +84,4 @@ The slow_hot figures before are the clean-clone sign-off's. In the wide mode eve
 
 The three come to about 22 CPU-min against 67, short of the 12 that the block benches' share needs. The settle bench is the rest: its points now sit at the clock edges, about 330 a period, at four Newton iterations each.
 
-The settling bench's nine events are now measured in one loop of the control section, and the stability bench's twelve common-mode checks in another. Both benches gave every figure unchanged to the last printed digit at all their corners (runs s27/settle_loop2 against v_settle_all, and s27/stab_loop). With the limit lowered to zero in a copy of one stab deck, all twelve checks printed, so the loop reads every node. An earlier loop (s27/settle_loop) gave no figure, because ngspice keeps the braces of a substituted vector name inside an `if`. The bench failed with "not measured" rather than reading zero, and the tests now use a fixed name.
+The settling bench's nine events are now measured in one loop of the control section, and the stability bench's twelve common-mode checks in another. Both benches gave every figure unchanged to the last printed digit at all their corners (runs s27/settle_loop2 against v_settle_all, and s27/stab_loop). With the limit lowered to zero in a copy of one stab deck, all twelve checks printed, so the loop reads every node. An earlier loop (s27/settle_loop) gave no figure, because ngspice keeps the braces of a substituted vector name inside an `if`. The bench failed with "not measured" rather than reading zero, and the comparisons inside the loop now use a fixed name.
