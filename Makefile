@@ -9,13 +9,13 @@ STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 LIBERTY := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 RTL := rtl/dcmr.sv
 
-.PHONY: all netlists logic layout layout-plot test signoff sine-plot clean
+.PHONY: all netlists logic layout extraction layout-plot test signoff sine-plot clean
 
 # The Python packages live in build/venv, which every target that runs a script puts first on the path.
 VENV := build/venv
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-all: netlists logic layout
+all: netlists logic layout extraction
 
 $(VENV)/installed: requirements.txt
 	python3 -m venv $(VENV)
@@ -56,6 +56,8 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 layout: build/layout/flash8.gds
 
+extraction: build/layout/flash8_merged.spice
+
 build/layout/flash8.gds: layout/flash8.tcl layout/rppd.py build/netlist/flash8.spice
 	@mkdir -p $(@D)
 	@rm -f $@
@@ -63,6 +65,13 @@ build/layout/flash8.gds: layout/flash8.tcl layout/rppd.py build/netlist/flash8.s
 	@! grep -i -B2 -A2 'error' $(@D)/magic.log || { rm -f $@; exit 1; }
 	@test -s $@
 	klayout -zz -r layout/rppd.py -rd gds=$@
+
+# The whole-circuit runs take Magic's extraction with each transistor's fingers as one
+# device and the dummies that sit wholly on one rail left out: the same circuit at 188
+# transistors a flash in place of 292 (doc/notes/flash8-merged_extraction.md).
+build/layout/flash8_merged.spice: build/layout/flash8.gds scripts/merge_fingers.py signoff/flash8.toml
+	signoff extract signoff/flash8.toml flash8
+	python3 -m scripts.merge_fingers build/extracted/flash8.spice $@
 
 layout-plot: build/layout/flash8.gds
 	klayout -zz -r layout/plot.py -rd gds=$< -rd png=doc/flash8_layout.png

@@ -19,10 +19,8 @@ xw_t4 T4 VSSA cparasitic C=12f
 xw_t5 T5 VSSA cparasitic C=12f
 xw_t6 T6 VSSA cparasitic C=12f
 xw_t7 T7 VSSA cparasitic C=12f
-* Each input runs along its row of eight comparators.
-xw_vinp VINP VSSA cparasitic C=20f
-xw_vinn VINN VSSA cparasitic C=20f
-xw_stb STB VSSD cparasitic C=30f
+* The input and strobe runs along each row of eight comparators are in flash8's
+* extracted netlist.
 xw_refp VREFP VSSA cparasitic C=10f
 xw_refn VREFN VSSA cparasitic C=10f
 

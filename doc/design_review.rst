@@ -143,7 +143,7 @@ while building and simulating.
    * - R14
      - a whole-circuit cycle cost 7 to 15 s of CPU with six to eight Newton iterations a time point, and CI took 450 CPU-min
      - serious
-     - ngspice's default truncation tolerance restored where XSPICE had cut it, a step limit of T/25, and breakpoints through the strobe window; the clock generator's chain of kit-cell edges sets most of the remaining iterations
+     - ngspice's default truncation tolerance restored where XSPICE had cut it, a step limit of T/25, and breakpoints through the strobe window; the drawn quantizer enters the whole circuit with each transistor's fingers as one device, at the schematic's cost (doc/notes/flash8-merged_extraction.md); the edges of every block set the remaining iterations
      - .ci/run prints its CPU minutes and scripts.sim_cost the cost a cycle; doc/notes/core-simulation_time.md
      - open, listed as ci_budget
    * - R15
@@ -211,7 +211,7 @@ while building and simulating.
      - serious
      - longer comparator tails that draw less current at the strobe (doc/notes/comp-fast_hot_offset.md) brought the extracted thresholds to 0.1 to 24.5 mV above their taps over the corners, from 2 to 70 mV; neutralisation or a lower int2 output impedance in phase 1 remain for the rest
      - flash8 bench offsets, cm_step and the whole-circuit rows
-     - open, listed with the layout item
+     - open, listed as strobe_kick
    * - S4
      - after a supply ramp the CMFB node needed about twenty cycles to settle, so the narrow mode left reset with its common mode 58 to 84 mV off VCM
      - serious

@@ -5,7 +5,6 @@ import sys
 from pathlib import Path
 
 TAPS = [0.425 + 0.05 * k for k in range(8)]
-CELLS = ["comp_p"] * 2 + ["comp_n"] * 6
 VREFP, VREFN = 0.80, 0.40
 PERIOD = {0: 325.5e-9, 1: 81.38e-9}
 
@@ -16,8 +15,15 @@ STROBE_AT = 1e-9    # first strobe edge in every run
 TRIAL_NS = 8        # a trial reads Q this long after its strobe
 TIMING_STEP_NS = 10  # maximum step of a timing run, whose strobe edges are breakpoints
 
-# The ladder is flash8's own, read from its schematic netlist. The bench joins two strings
-# at every tap, as the quantizer does.
+# The comparators are flash8's own, from the netlist that signoff gives for the cell: the
+# drawn core's extraction where the configuration takes its layout. The bench cuts flash8's
+# shared input into one input a comparator, so that the eight searches run side by side.
+FLASH8_PORTS = (["VIN", "VREFP", "VREFN", "STB"] + [f"T{k}" for k in range(8)] + [f"D{k}" for k in range(8)]
+                + ["VDDA", "VSSA", "VDDD", "VSSD"])
+SPLIT_NAME = "flash8_split"
+
+# The second string is a copy of flash8's ladder, read from its schematic netlist, joined to
+# flash8's own at every tap, as the quantizer joins its two flashes.
 FLASH8_SCHEMATIC = Path("build/netlist/flash8.spice")
 SOURCE_OHMS = 200   # driver of each comparator input, an integrator output at high frequency
 
@@ -29,6 +35,73 @@ class BenchError(Exception):
 
 
 # DECK
+
+def comparator_of(nodes):
+    """The comparators (0 to 7) whose internal nets, tap or output a line touches."""
+    found = set()
+    for node in nodes:
+        match = re.fullmatch(r"(?:x(\d)_.*|T(\d)|D(\d))", node)
+        if match:
+            found.add(int(next(group for group in match.groups() if group is not None)))
+    return found
+
+
+def split_inputs(text):
+    """flash8's netlist with its shared input VIN cut into IN0 to IN7, one for each comparator.
+
+    A device or instance on VIN goes to the comparator whose nets it touches. A capacitor from VIN
+    to its own comparator's net, tap or output goes with that comparator's input, and one from VIN
+    to a net that all share (the rails, the strobe, the references) is shared evenly among the eight
+    inputs. Subcircuits after flash8 (the schematic's comparators) are kept as they are."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    starts = [n for n, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", "flash8"]]
+    if len(starts) != 1:
+        raise BenchError("the netlist has no subcircuit flash8")
+    start = starts[0]
+    ports = lines[start].split()[2:]
+    if ports != FLASH8_PORTS:
+        raise BenchError(f"flash8's ports are {' '.join(ports)}, not {' '.join(FLASH8_PORTS)}")
+    out = lines[:start] + [f".subckt {SPLIT_NAME} " + " ".join([f"IN{k}" for k in range(8)] + FLASH8_PORTS[1:])]
+    inside = True
+    for line in lines[start + 1:]:
+        words = line.split()
+        if not inside or not words or words[0].startswith("*"):
+            out.append(line)
+            continue
+        if words[0].lower() == ".ends":
+            inside = False
+            out.append(".ends")
+            continue
+        kind = words[0][0].upper()
+        if kind in "CR":
+            nodes, rest = words[1:3], words[3:]
+        elif kind == "X":
+            last = max(n for n, word in enumerate(words) if "=" not in word)
+            nodes, rest = words[1:last], words[last:]
+        else:
+            raise BenchError(f"flash8's netlist has a line that the bench does not read: {line}")
+        if "VIN" not in nodes:
+            out.append(line)
+            continue
+        owners = comparator_of(nodes)
+        if len(owners) == 1:
+            k = owners.pop()
+            out.append(" ".join([words[0]] + [f"IN{k}" if node == "VIN" else node for node in nodes] + rest))
+        elif not owners and kind == "C" and len(rest) == 1:
+            value = rest[0]
+            other = nodes[1] if nodes[0] == "VIN" else nodes[0]
+            out += [f"{words[0]}_in{k} IN{k} {other} {{{value}/8}}" for k in range(8)]
+        else:
+            raise BenchError(f"no one comparator owns this line on VIN: {line}")
+    if inside:
+        raise BenchError("flash8's subcircuit has no .ends")
+    return "\n".join(out) + "\n"
+
 
 def ladder_lines():
     """Two copies of flash8's resistor string and tap capacitors, as strings a and b."""
@@ -61,19 +134,21 @@ def input_sources(k, period):
     return [f"VD{k} level{k} vssa dc {TAPS[k]:.3f}", f"VW{k} drive{k} level{k} pwl({text})"]
 
 
-def deck(header, netlist, mode, stdcells, timing=True):
+def deck(header, split, mode, stdcells, timing=True):
+    """The bench around the file split, which holds flash8 with its input cut (split_inputs)."""
     period = PERIOD[mode]
     high = period / 2 - 2e-9
     lines = ["* comparator offset search and decision time",
-             f".include {header}", f".include {stdcells}", f".include {netlist}",
+             f".include {header}", f".include {stdcells}", f".include {split}",
              "VSSA vssa 0 0", "VDDA vdda 0 {vdd}", "VDDD vddd 0 {vddd}", "VBUF vbuf 0 {vddd}",
              f"VREFP refp vssa {VREFP}", f"VREFN refn vssa {VREFN}",
              f"VCLK clk vssa pulse(0 {{vddd}} {STROBE_AT - 0.3e-9:.6g} 0.1n 0.1n {high:.6g} {period:.6g})",
              "XSTB stb clk vbuf vssa sg13g2_buf_4", "XWSTB stb vssa cparasitic C=20f"]
-    lines += ladder_lines()
+    lines += [line for line in ladder_lines() if line.startswith(("XRb", "XCb"))]
     for k in range(8):
-        lines += [*input_sources(k, period), f"RI{k} drive{k} in{k} {SOURCE_OHMS}",
-                  f"XD{k} in{k} tap{k} stb q{k} vdda vssa vddd vssa {CELLS[k]}"]
+        lines += [*input_sources(k, period), f"RI{k} drive{k} in{k} {SOURCE_OHMS}"]
+    lines.append("XF " + " ".join([f"in{k}" for k in range(8)] + ["refp", "refn", "stb"] + [f"tap{k}" for k in range(8)]
+                                  + [f"q{k}" for k in range(8)] + ["vdda", "vssa", "vddd", "vssa", SPLIT_NAME]))
     # Search and timing share these. At reltol 1e-3 a mismatch sample at slow_hot stopped with
     # "timestep too small" at the strobe edge, and trapezoidal integration stopped another in regeneration.
     lines += [".options method=gear reltol=1e-4", ".control", control(period, timing), ".endc", ".end"]
@@ -231,8 +306,10 @@ def main(arguments):
             header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
             mode = int(float(os.environ.get("SIGNOFF_MODE", "1")))
             stdcells = Path(os.environ["PDK_ROOT"], STDCELLS)
+            split = folder / f"{SPLIT_NAME}.spice"
+            split.write_text(split_inputs(Path(netlist).read_text()))
             path = folder / "comp.sp"
-            path.write_text(deck(header, netlist, mode, stdcells, timing))
+            path.write_text(deck(header, split, mode, stdcells, timing))
             text, trouble = simulate(path)
         else:
             raise BenchError("usage: python3 -m scripts.comp_bench [--log FILE]")

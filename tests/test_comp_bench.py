@@ -146,15 +146,68 @@ def test_missing_log_fails():
     assert comp_bench.main(["--log", str(CASES / "no_such.log")]) == 1
 
 
-def test_deck_places_pmos_input_at_the_two_lowest_taps():
-    text = comp_bench.deck("header.spice", "cells.spice", 1, "stdcells.spice")
-    cells = [line.split()[-1] for line in text.splitlines() if line.startswith("XD")]
-    assert cells == ["comp_p", "comp_p"] + ["comp_n"] * 6
+def test_deck_drives_each_comparator_input_of_the_split_flash():
+    text = comp_bench.deck("header.spice", "split.spice", 1, "stdcells.spice")
+    assert ("XF in0 in1 in2 in3 in4 in5 in6 in7 refp refn stb tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7"
+            " q0 q1 q2 q3 q4 q5 q6 q7 vdda vssa vddd vssa flash8_split") in text
+    assert all(f"RI{k} drive{k} in{k} 200" in text for k in range(8))
     assert "pulse(0 {vddd} 7e-10 0.1n 0.1n 3.869e-08 8.138e-08)" in text
+    # flash8 holds one string of the ladder; the bench adds the second.
+    assert "XRb0 tap0 refn vssa" in text and "XRa0" not in text
+
+
+SCHEMATIC_FLASH8 = """.subckt flash8 VIN VREFP VREFN STB T0 T1 T2 T3 T4 T5 T6 T7 D0 D1 D2 D3 D4 D5 D6 D7 VDDA VSSA VDDD VSSD
+XR0 T0 VREFN VSSA rppd w=1u l=3.6u m=1 b=0
+x0 VIN T0 STB D0 VDDA VSSA VDDD VSSD comp_p
+x7 VIN T7 STB D7 VDDA VSSA VDDD VSSD comp_n
+.ends
+.subckt comp_n VIN VREF STB Q VDDA VSSA VDDD VSSD
+XM1 XP VIN TAIL VSSA sg13_lv_nmos w=16u l=0.5u ng=4 m=1
+.ends
+"""
+
+EXTRACTED_FLASH8 = """.subckt flash8 VIN VREFP VREFN STB T0 T1 T2 T3 T4 T5 T6 T7 D0 D1 D2 D3 D4 D5 D6 D7 VDDA VSSA VDDD VSSD
+X10 x2_xp VIN x2_tail VSSA sg13_lv_nmos ad=7.6e-13 pd=4.38e-06
++ as=1.06e-12 ps=6.53e-06 w=4u l=0.5u pre_layout=0 m=4
+X20 x0_xn T0 x0_tail VDDA sg13_lv_pmos w=4u l=0.35u m=4
+Cw1 VIN x2_xp 1e-16
+Cw2 VSSA VIN 8e-15
+Cw3 VIN T5 2e-16
+Rfloat0 net_1 0 1e15
+.ends flash8
+"""
+
+
+def test_split_gives_each_schematic_comparator_its_input():
+    lines = comp_bench.split_inputs(SCHEMATIC_FLASH8).splitlines()
+    assert lines[0].startswith(".subckt flash8_split IN0 IN1 IN2 IN3 IN4 IN5 IN6 IN7 VREFP VREFN STB T0")
+    assert "x0 IN0 T0 STB D0 VDDA VSSA VDDD VSSD comp_p" in lines
+    assert "x7 IN7 T7 STB D7 VDDA VSSA VDDD VSSD comp_n" in lines
+    # the comparators' own subcircuits keep their port VIN
+    assert "XM1 XP VIN TAIL VSSA sg13_lv_nmos w=16u l=0.5u ng=4 m=1" in lines
+
+
+def test_split_of_an_extraction_shares_the_input_wire():
+    lines = comp_bench.split_inputs(EXTRACTED_FLASH8).splitlines()
+    assert any(line.startswith("X10 x2_xp IN2 x2_tail VSSA sg13_lv_nmos") and line.endswith("m=4") for line in lines)
+    assert "Cw1 IN2 x2_xp 1e-16" in lines and "Cw3 IN5 T5 2e-16" in lines
+    assert [line for line in lines if line.startswith("Cw2")] == [f"Cw2_in{k} IN{k} VSSA {{8e-15/8}}" for k in range(8)]
+    assert not any(" VIN " in line + " " for line in lines)
+
+
+def test_split_of_a_device_that_no_comparator_owns_fails():
+    text = EXTRACTED_FLASH8.replace("Cw1 VIN x2_xp 1e-16", "X30 VIN STB VSSA VSSA sg13_lv_nmos w=1u l=1u")
+    with pytest.raises(BenchError, match="no one comparator"):
+        comp_bench.split_inputs(text)
+
+
+def test_split_of_a_netlist_without_flash8_fails():
+    with pytest.raises(BenchError, match="no subcircuit flash8"):
+        comp_bench.split_inputs(".subckt comp_n VIN VREF STB Q VDDA VSSA VDDD VSSD\n.ends\n")
 
 
 def test_search_and_timing_runs_follow_the_options():
-    lines = comp_bench.deck("header.spice", "cells.spice", 1, "stdcells.spice").splitlines()
+    lines = comp_bench.deck("header.spice", "split.spice", 1, "stdcells.spice").splitlines()
     options = lines.index(".options method=gear reltol=1e-4")
     search = lines.index(f"while step lt {comp_bench.STEPS}")
     trials = [n for n, line in enumerate(lines) if line.startswith("tran ")]
@@ -197,7 +250,7 @@ def test_plain_run_without_decision_times_fails():
 
 
 def test_mismatch_deck_has_no_timing_run():
-    text = comp_bench.deck("header.spice", "cells.spice", 1, "cells.spice", timing=False)
+    text = comp_bench.deck("header.spice", "split.spice", 1, "stdcells.spice", timing=False)
     assert text.count("\ntran ") == 1 and "meas tran" not in text
 
 

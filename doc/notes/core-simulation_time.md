@@ -59,7 +59,7 @@ The supply bench runs the logic as the kit's transistors, 2,635 in all, and cost
 
 The block benches cost 170 CPU-min of the clean-clone run of de6c79d. The stability bench now holds one circuit for each OTA and alters its phase between sweeps (17.9 to 2.5 CPU-min, and as much again for the planted fault that reruns it), the settling bench integrates trapezoidally with a step of T/100 and interpolates each band entry (30.6 to 16.5), and the comparator searches bisect from the middle with the comp trials at reltol 1e-3 and flash8's searches in a window above the comparator below (52.7 and 48.8 CPU-min to about 27 and 30). Each change, its figures before and after and its runs are in doc/notes/integrator-bench_cost.md and doc/notes/comp-bench_cost.md.
 
-A clean-clone .ci/run with flash8's layout in the models configuration and the 0.25 ns breakpoints (commit a48c954) was stopped after 56 minutes of its sign-off. Its sine runs took 1,844 to 1,989 s of CPU and its dc runs at typical 1,433 to 1,518 s. The clean-clone run of the next commit (14058a9), on the schematic quantizer and the same machine, took 1,688 to 1,851 s and 1,276 to 1,350 s with the same iterations (about 105,000 for a dc run at vin = -0.5 in both), so the drawn core costs 8 to 13% more. The breakpoints cost 13% more iterations than in the run of de6c79d (93,000), and an iteration cost 12.8 ms against 10.6 ms then; the cause of that difference was not traced. The configuration stays on the schematic quantizer, which keeps the run further from CI's 7,200 s.
+A clean-clone .ci/run with flash8's layout in the models configuration and the 0.25 ns breakpoints (commit a48c954) was stopped after 56 minutes of its sign-off. Its sine runs took 1,844 to 1,989 s of CPU and its dc runs at typical 1,433 to 1,518 s. The clean-clone run of the next commit (14058a9), on the schematic quantizer and the same machine, took 1,688 to 1,851 s and 1,276 to 1,350 s with the same iterations (about 105,000 for a dc run at vin = -0.5 in both), so the drawn core costs 8 to 13% more. The breakpoints cost 13% more iterations than in the run of de6c79d (93,000), and an iteration cost 12.8 ms against 10.6 ms then; the cause of that difference was not traced. The configuration went back to the schematic quantizer at 14058a9, until the merged extraction below.
 
-The extracted quantizer would add 184 transistors and 2,066 capacitors to the whole circuit. A six-cycle DC run with flash8's layout took 74.6 s against 57.7 s on the schematic, side by side (runs lay/b2 and lay/s2), 3% more iterations at 26% more CPU each. The models configuration therefore does not take the layout yet (the layout item in signoff/pending).
+Magic's extraction of the quantizer added 208 transistors (each finger of the input pairs, and the dummies) and 2,046 capacitors to the whole circuit. A six-cycle DC run with it took 74.6 s against 57.7 s on the schematic, side by side (runs lay/b2 and lay/s2), 3% more iterations at 26% more CPU each. The models configuration now takes the same extraction with each transistor's fingers written as one device with m and the dummies that sit wholly on one rail left out, which draws the same supply charge to 0.03% and took 69.3 s against 70.0 s on the schematic side by side (run s28/dc6n; doc/notes/flash8-merged_extraction.md). Rows (1) to (3) and every whole-circuit run now use the drawn core at the schematic's cost.
 
