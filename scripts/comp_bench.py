@@ -4,6 +4,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from scripts.merge_fingers import joined_lines
+
 TAPS = [0.425 + 0.05 * k for k in range(8)]
 VREFP, VREFN = 0.80, 0.40
 PERIOD = {0: 325.5e-9, 1: 81.38e-9}
@@ -53,12 +55,7 @@ def split_inputs(text):
     to its own comparator's net, tap or output goes with that comparator's input, and one from VIN
     to a net that all share (the rails, the strobe, the references) is shared evenly among the eight
     inputs. Subcircuits after flash8 (the schematic's comparators) are kept as they are."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
+    lines = joined_lines(text)
     starts = [n for n, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", "flash8"]]
     if len(starts) != 1:
         raise BenchError("the netlist has no subcircuit flash8")
