@@ -26,7 +26,7 @@ Every capacitor and resistor of the extraction is kept. The comparison was a fou
 
 The runs of each pair shared the machine with other runs, so their CPU figures compare only roughly.
 
-The kit's PSP does not treat four fingers given as ng = 4 with the summed junction areas as the four fingers one by one: the supply charge a strobe fell by 4.6%, and the strobe kick on VIN changed by up to 8.6 mV. That form was tried first and dropped. The m copies are the same devices, so they draw the same charge. Leaving the dummies out changes nothing to the printed digit and, on its own, saves no CPU. The schematic, which draws the input pairs as w = 16u with ng = 4, takes the same ng form, so the schematic and the drawn core differ by that much at the strobe; the comparator rows (3) stay on the schematic comparators (signoff/pending, item layout).
+The kit's PSP does not treat four fingers given as ng = 4 with the summed junction areas as the four fingers one by one: the supply charge a strobe fell by 4.6%, and the strobe kick on VIN changed by up to 8.6 mV. That form was tried first and dropped. The m copies are the same devices, so they draw the same charge. Leaving the dummies out changes nothing to the printed digit and, on its own, saves no CPU. The schematic draws the input pairs as w = 16u with ng = 4 and the kit computes their junctions from that form, so the schematic and the drawn core may differ by about as much at the strobe; a run of the schematic flash8 against the drawn one in this transient was not made.
 
 The whole circuit on the merged extraction, six-cycle DC runs at typical in the wide mode, vin = 0.5, through `signoff sim` with cycles = 6:
 
