@@ -48,52 +48,53 @@ later.
 ![sine bench at typical](doc/sine_typ_wide.png)
 
 The plot is the sine bench at typical in the wide mode from the clean-clone
-sign-off of commit 14058a9 below (0.1144 %FS), drawn by `scripts/plot_sine.py`.
+sign-off of commit 80be6f3 below (0.1236 %FS), drawn by `scripts/plot_sine.py`.
 
 ## Results
 
-The figures come from `bash .ci/run` on a clean clone of commit 14058a9 with
+The figures come from `bash .ci/run` on a clean clone of commit 80be6f3 with
 an empty HOME (spec/values.csv of each sign-off). Each is the worst over the
-corners, modes and inputs that its row names. "schematic" means the transistor
-netlists from the xschem schematics and the hand-written SPICE above them,
-with estimated wire loads; "extracted" means the drawn flash8 core with its
-extracted devices and capacitances. The flash8 configuration ended SIGNOFF
-PASS. The models configuration ended SIGNOFF FAIL, because two runs stopped
-with "timestep too small": the supply run at typical in the wide mode, 0.35 ns
-after a rising CLK edge, and one mismatch sample of the comparator bench
-(slow_hot, narrow mode) whose trials then ran at reltol 1e-3. Both were mended
-after that run, and the mends were checked by the runs named in the table,
-not yet by a whole sign-off.
+corners, modes and inputs that its row names. "extracted quantizer" means the
+whole circuit on transistors with both flashes as the drawn core's extraction
+(`make extraction`: Magic's netlist with each transistor's fingers as one
+device, doc/notes/flash8-merged_extraction.md) and every other block from its
+schematic; signoff's own table calls these runs "schematic", since they hold
+schematic cells. "extracted" means the drawn flash8 core alone; "schematic"
+means the transistor netlists from the xschem schematics and the hand-written
+SPICE above them, with estimated wire loads. The flash8 configuration ended
+SIGNOFF PASS. The models configuration ended SIGNOFF OPEN: every run ran
+through and gave its figure, and the only items that failed are the model,
+agreement, logic and flow rows, which `signoff/pending` lists as not built yet.
 
 | row | limit | worst figure | where | source |
 |---|---|---|---|---|
-| sine_wide | <= 1 %FS | 0.1495 %FS | slow_cold mode=1 | schematic |
-| sine_narrow | <= 1 %FS | 0.0937 %FS | typ mode=0 | schematic |
-| dc_mean_wide | <= 1 %FS | 0.5208 %FS | slow_hot mode=1 vin=0.5 | schematic |
-| dc_mean_narrow | <= 1 %FS | 0.2604 %FS | typ mode=0 vin=0.5 | schematic |
+| sine_wide | <= 1 %FS | 0.1476 %FS | slow_cold mode=1 | extracted quantizer |
+| sine_narrow | <= 1 %FS | 0.0989 %FS | typ mode=0 | extracted quantizer |
+| dc_mean_wide | <= 1 %FS | 0.2604 %FS | typ mode=1 vin=0.5 | extracted quantizer |
+| dc_mean_narrow | <= 1 %FS | 0.2604 %FS | typ mode=0 vin=-0.5 | extracted quantizer |
 | agree_wide, agree_narrow | <= 0.5 %FS | not measured | | the model is not built yet |
-| cm_step | <= 1 codes | 0 codes at all 24 points | | schematic |
-| comp_offset_low | <= 4 mV | 3.695 mV | fast_hot mode=0, sigma of 30 samples | schematic, run s27/comp |
-| comp_offset_high | <= 4 mV | 2.633 mV | slow_hot mode=0, sigma of 30 samples | schematic, run s27/comp |
-| comp_offset_t1 | <= 4 mV | 2.307 mV | fast_hot mode=0, sigma of 30 samples | schematic, run s27/comp |
-| comp_offset_t2 | <= 4 mV | 2.196 mV | slow_hot mode=0, sigma of 30 samples | schematic, run s27/comp |
-| comp_tdec_low | <= 5 ns | 3.083 ns | slow_hot mode=0 | schematic |
-| comp_tdec_high | <= 5 ns | 2.278 ns | slow_hot mode=0 | schematic |
-| comp_tdec_t1 | <= 5 ns | 3.303 ns | slow_hot mode=0 | schematic |
-| comp_tdec_t2 | <= 5 ns | 2.269 ns | slow_hot mode=0 | schematic |
+| cm_step | <= 1 codes | 0 codes at all 24 points | | extracted quantizer |
+| comp_offset_low | <= 4 mV | 2.690 mV | fast_hot mode=1, sigma of 30 samples | extracted |
+| comp_offset_high | <= 4 mV | 2.630 mV | slow_hot mode=1, sigma of 30 samples | extracted |
+| comp_offset_t1 | <= 4 mV | 2.692 mV | fast_hot mode=1, sigma of 30 samples | extracted |
+| comp_offset_t2 | <= 4 mV | 2.049 mV | typ mode=1, sigma of 30 samples | extracted |
+| comp_tdec_low | <= 5 ns | 3.760 ns | slow_hot mode=0 | extracted |
+| comp_tdec_high | <= 5 ns | 2.727 ns | slow_hot mode=0 | extracted |
+| comp_tdec_t1 | <= 5 ns | 4.062 ns | slow_cold mode=0 | extracted |
+| comp_tdec_t2 | <= 5 ns | 2.860 ns | slow_hot mode=0 | extracted |
 | flash8_tdec | <= 5 ns | 4.042 ns | slow_cold mode=0 | extracted |
 | settle_int1_wide | <= 35 ns | 31.36 ns | slow_cold mode=1 | schematic |
-| settle_int2_wide | <= 35 ns | 27.43 ns | slow_cold mode=1 | schematic |
+| settle_int2_wide | <= 35 ns | 27.36 ns | slow_cold mode=1 | schematic |
 | settle_int1_narrow | <= 140 ns | 87.15 ns | slow_hot mode=0 | schematic |
-| settle_int2_narrow | <= 140 ns | 51.45 ns | slow_hot mode=0 | schematic |
-| idd_wide | <= 1000 uA | 670.1 uA | typ mode=1 | schematic, run s27/idd |
-| idd_narrow | <= 350 uA | 181.9 uA | typ mode=0 | schematic |
-| startup | <= 50 mV | 28.22 mV | slow_cold mode=1 | schematic |
+| settle_int2_narrow | <= 140 ns | 50.10 ns | slow_hot mode=0 | schematic |
+| idd_wide | <= 1000 uA | 676.6 uA | typ mode=1 | extracted quantizer, logic as transistors |
+| idd_narrow | <= 350 uA | 184.9 uA | typ mode=0 | extracted quantizer, logic as transistors |
+| startup | <= 50 mV | 28.22 mV | slow_cold mode=1 | schematic (the integrators and their support blocks) |
 | startup_reset_diff (project) | <= 10 mV | 0.0035 mV | slow_cold mode=1 | schematic |
 | stab_ota1 | >= 60 deg | 67.7 deg | fast_hot mode=0 temp=105 | schematic |
-| stab_ota2 | >= 60 deg | 70.74 deg | fast_hot mode=0 temp=-40 | schematic |
+| stab_ota2 | >= 60 deg | 69.71 deg | fast_hot mode=0 temp=-40 | schematic |
 | stab_ota1_cm | >= 45 deg | 78.49 deg | slow_cold mode=1 temp=-40 | schematic |
-| stab_ota2_cm | >= 45 deg | 66.87 deg | slow_cold mode=1 temp=-40 | schematic |
+| stab_ota2_cm | >= 45 deg | 67.23 deg | slow_cold mode=1 temp=-40 | schematic |
 | stretch_noise (stretch) | <= 20 uVrms | 22.9 uVrms | slow_hot | schematic |
 | model_*, stretch_sndr_narrow | | not measured | | the model is not built yet |
 | logic_bench, logic_reset | | not measured | | the logic bench is not built yet |
@@ -106,11 +107,18 @@ DAC unit are in `signoff/benches/support.toml`, and all of them were met in the
 same run, the closest being clkgen_gap_min at 1.115 ns (at least 1.0,
 fast_hot) and clkgen_idd_wide at 48.27 uA (at most 50, typical).
 
-Rows (1) to (3) still run on the schematic quantizer. A clean-clone run with
-the drawn core in the whole circuit (commit a48c954) was stopped when it was
-clear that it would end near 6,000 s of CI's 7,200: the drawn core costs the
-whole-circuit runs 8 to 13% more CPU. Its sine runs on the extracted core gave
-0.0982 to 0.1522 %FS. The blocks were also run once at the crossings of the
+Rows (1) to (3) run on the drawn core. The whole-circuit runs take its
+extraction with each transistor's fingers written as one device, which draws
+the same supply charge as Magic's netlist to 0.03% at the schematic's cost
+(doc/notes/flash8-merged_extraction.md). The comparator bench cuts the drawn
+core's shared input into one input a comparator, so its eight searches still
+run side by side; through the same bench the schematic flash8 gives the
+schematic comparators' figures to the last digit (runs s28/comp_fh_sch and
+s27/comp). The comparator offset figures above are sigmas of 30 samples, and
+the drawn core draws its mismatch on another device order than the schematic,
+so they are another estimate, not a change of the design (3.695 mV at the
+lowest tap on the schematic at fast_hot in the last sign-off of the schematic,
+commit 14058a9). The blocks were also run once at the crossings of the
 specification's ranges that no locked corner covers
 (doc/notes/core-crossed_corners.md). Every row was met there, except the clock
 generator's supply rows, which hold at typical alone.
@@ -128,7 +136,7 @@ standard cells, and `make layout` writes build/layout/flash8.gds.
 | area | 13,849 um2 |
 | DRC, LVS | clean, match |
 | slowest decision, extracted (flash8_tdec) | 4.042 ns at slow_cold, limit 5 ns |
-| threshold above its tap, extracted | 0.1 to 24.3 mV over the corners, largest at the top tap |
+| threshold above its tap, extracted, one input for all eight | 0.1 to 24.3 mV over the corners, largest at the top tap |
 | tap error of the drawn ladder | below 0.001 mV |
 | layout fault (an open tap) | caught by LVS |
 
@@ -171,24 +179,22 @@ that everything that failed is on the pending list.
 
 The whole circuit holds 877 transistors, each a PSP model through OSDI, and a
 cycle needs about 800 Newton iterations. In the clean-clone run above a
-whole-circuit cycle cost 10.98 s of CPU on average (522.2 CPU-min over 2,854
+whole-circuit cycle cost 10.45 s of CPU on average (496.8 CPU-min over 2,854
 cycles), printed by `python3 -m scripts.sim_cost`:
 
 | bench | corner | mode | s a cycle |
 |---|---|---|---|
-| sine | typ, slow_cold, slow_hot, fast_hot | wide | 10.55, 11.27, 10.81, 10.27 |
-| sine | typ | narrow | 10.91 |
-| dc | typ, slow_cold, slow_hot, fast_hot | wide | 9.7 to 10.2, 10.8 to 11.2, 10.2 to 10.5, 9.3 to 10.3 |
-| dc | typ | narrow | 10.4 to 11.2 |
-| idd, logic as transistors | typ | narrow | 44.6 |
+| sine | typ, slow_cold, slow_hot, fast_hot | wide | 9.76, 10.61, 9.97, 9.85 |
+| sine | typ | narrow | 10.25 |
+| dc | typ, slow_cold, slow_hot, fast_hot | wide | 9.3 to 9.9, 10.7 to 10.8, 9.6 to 9.8, 8.9 to 9.1 |
+| dc | typ | narrow | 8.6 to 9.8 |
+| idd, logic as transistors | typ | wide, narrow | 46.5, 49.6 |
 
-An iteration cost 12.8 ms in that run against 10.6 ms in the run of commit
-de6c79d, and the breakpoints now 0.25 ns apart through the strobe's first 4 ns
-cost 13% more iterations. The whole `.ci/run` took 624 CPU-min and 94 minutes
-on this 8-core machine, against the 180 CPU-min that would let a 2-core
-machine land it within CI's 120 minutes. The block benches took 123 CPU-min
-in that run against 170 in the run of de6c79d (doc/notes/integrator-bench_cost.md,
-doc/notes/comp-bench_cost.md). The options, breakpoints, compiled models and
-circuit subsets that were tried for the whole circuit are in
-doc/notes/core-simulation_time.md; the gap stays open as ci_budget in
+The whole `.ci/run` took 654.8 CPU-min and 96 minutes on this 8-core machine,
+against the 180 CPU-min that would let a 2-core machine land it within CI's
+120 minutes. The options, breakpoints, compiled models and circuit subsets
+that were tried for the whole circuit are in doc/notes/core-simulation_time.md,
+and the block benches' cuts in doc/notes/integrator-bench_cost.md and
+doc/notes/comp-bench_cost.md; the gap stays open as ci_budget in
 `signoff/pending`.
+
