@@ -38,6 +38,8 @@ The whole circuit on the merged extraction, six-cycle DC runs at typical in the 
 
 The iterations are those of the schematic within 0.5%; the CPU of the merged netlist was 0 to 17% above the schematic's between pairs, which is as far as runs on a shared machine agree here. Magic's own extraction cost 28% more in the one pair that ran it. The extraction's 1,023 capacitors a flash were kept: a run with them left out cannot be taken, because signoff refuses an extraction that holds under half of Magic's capacitance.
 
+A twelve-cycle hand run of the dc deck of that sign-off at typical in the wide mode, vin = 0.5, with x1, x2, the phases, the DAC thermometer and both supplies saved (run s28/read): x1 and x2 start at 0.607 and 0.610 V with no difference at time zero; after release the code reaches 6, the input's level, in the third cycle and stays there, and the DAC thermometer in each phase 2 is the code that DOUT shows a cycle later; x1 and x2 hold 0.200 and 0.194 V differential, as they should with the input on a DAC level; over eight whole cycles VDDA delivers 593 uA and VDDD 63 uA with the logic in d_cosim.
+
 ## The comparator rows on the drawn core
 
 The comparator bench now takes flash8's netlist as the configuration gives it, the merged extraction, and cuts the input that the eight comparators share into one input each, so that the eight searches still run side by side: a device on the input goes to the comparator whose nets it touches, a wire capacitor from the input to a comparator's own net, tap or output goes with that comparator, and one to a net they all share (the rails, the strobe) is split evenly among the eight, 27.4 fF of the 59.6 fF on the input. The bench adds the second ladder string, as before. Through the same bench, the schematic flash8 gave the figures of the schematic comparators to the last digit at fast_hot in the narrow mode with 30 samples (3.695 mV at the lowest tap and 2.307 mV at 0.475 V, runs s28/comp_fh_sch and s27/comp). The drawn core gave 2.690 and 2.692 mV there, and 2.249 and 2.027 mV at the highest tap and at 0.525 V (run s28/comp_fh), with decision times of 1.98 ns at most. The two netlists list their devices in another order, so the same seed does not give a device the same mismatch draw in both, and the two figures are two estimates of the sigma from 30 samples each. The bench took about 7% more time on the drawn core.
