@@ -83,17 +83,17 @@ agreement, logic and flow rows, which `signoff/pending` lists as not built yet.
 | comp_tdec_t1 | <= 5 ns | 4.062 ns | slow_cold mode=0 | extracted |
 | comp_tdec_t2 | <= 5 ns | 2.860 ns | slow_hot mode=0 | extracted |
 | flash8_tdec | <= 5 ns | 4.042 ns | slow_cold mode=0 | extracted |
-| settle_int1_wide | <= 35 ns | 31.36 ns | slow_cold mode=1 | schematic, the extracted quantizer as load |
+| settle_int1_wide | <= 35 ns | 31.36 ns | slow_cold mode=1 | schematic |
 | settle_int2_wide | <= 35 ns | 27.36 ns | slow_cold mode=1 | schematic, the extracted quantizer as load |
-| settle_int1_narrow | <= 140 ns | 87.15 ns | slow_hot mode=0 | schematic, the extracted quantizer as load |
+| settle_int1_narrow | <= 140 ns | 87.15 ns | slow_hot mode=0 | schematic |
 | settle_int2_narrow | <= 140 ns | 50.10 ns | slow_hot mode=0 | schematic, the extracted quantizer as load |
 | idd_wide | <= 1000 uA | 676.6 uA | typ mode=1 | extracted quantizer, logic as transistors |
 | idd_narrow | <= 350 uA | 184.9 uA | typ mode=0 | extracted quantizer, logic as transistors |
 | startup | <= 50 mV | 28.22 mV | slow_cold mode=1 | schematic (the integrators and their support blocks) |
 | startup_reset_diff (project) | <= 10 mV | 0.0035 mV | slow_cold mode=1 | schematic |
-| stab_ota1 | >= 60 deg | 67.7 deg | fast_hot mode=0 temp=105 | schematic, the extracted quantizer as load |
+| stab_ota1 | >= 60 deg | 67.7 deg | fast_hot mode=0 temp=105 | schematic |
 | stab_ota2 | >= 60 deg | 69.71 deg | fast_hot mode=0 temp=-40 | schematic, the extracted quantizer as load |
-| stab_ota1_cm | >= 45 deg | 78.49 deg | slow_cold mode=1 temp=-40 | schematic, the extracted quantizer as load |
+| stab_ota1_cm | >= 45 deg | 78.49 deg | slow_cold mode=1 temp=-40 | schematic |
 | stab_ota2_cm | >= 45 deg | 67.23 deg | slow_cold mode=1 temp=-40 | schematic, the extracted quantizer as load |
 | stretch_noise (stretch) | <= 20 uVrms | 22.9 uVrms | slow_hot | schematic |
 | model_*, stretch_sndr_narrow | | not measured | | the model is not built yet |
