@@ -20,7 +20,7 @@ xw_t5 T5 VSSA cparasitic C=12f
 xw_t6 T6 VSSA cparasitic C=12f
 xw_t7 T7 VSSA cparasitic C=12f
 * The input and strobe runs along each row of eight comparators are in flash8's
-* extracted netlist.
+* extracted netlist; a run with --schematic goes without them.
 xw_refp VREFP VSSA cparasitic C=10f
 xw_refn VREFN VSSA cparasitic C=10f
 

@@ -23,6 +23,9 @@ TIMING_STEP_NS = 10  # maximum step of a timing run, whose strobe edges are brea
 FLASH8_PORTS = (["VIN", "VREFP", "VREFN", "STB"] + [f"T{k}" for k in range(8)] + [f"D{k}" for k in range(8)]
                 + ["VDDA", "VSSA", "VDDD", "VSSD"])
 SPLIT_NAME = "flash8_split"
+# The bench's net on each port of flash8; VIN becomes one input a comparator.
+BENCH_NETS = {"VREFP": "refp", "VREFN": "refn", "STB": "stb", "VDDA": "vdda", "VSSA": "vssa", "VDDD": "vddd",
+              "VSSD": "vssa", **{f"T{k}": f"tap{k}" for k in range(8)}, **{f"D{k}": f"q{k}" for k in range(8)}}
 
 # The second string is a copy of flash8's ladder, read from its schematic netlist, joined to
 # flash8's own at every tap, as the quantizer joins its two flashes.
@@ -144,8 +147,8 @@ def deck(header, split, mode, stdcells, timing=True):
     lines += [line for line in ladder_lines() if line.startswith(("XRb", "XCb"))]
     for k in range(8):
         lines += [*input_sources(k, period), f"RI{k} drive{k} in{k} {SOURCE_OHMS}"]
-    lines.append("XF " + " ".join([f"in{k}" for k in range(8)] + ["refp", "refn", "stb"] + [f"tap{k}" for k in range(8)]
-                                  + [f"q{k}" for k in range(8)] + ["vdda", "vssa", "vddd", "vssa", SPLIT_NAME]))
+    lines.append("XF " + " ".join([f"in{k}" for k in range(8)] + [BENCH_NETS[port] for port in FLASH8_PORTS[1:]]
+                                  + [SPLIT_NAME]))
     # Search and timing share these. At reltol 1e-3 a mismatch sample at slow_hot stopped with
     # "timestep too small" at the strobe edge, and trapezoidal integration stopped another in regeneration.
     lines += [".options method=gear reltol=1e-4", ".control", control(period, timing), ".endc", ".end"]

@@ -72,11 +72,11 @@ def parse_mos(line):
 def merge(text):
     """The netlist text with fingers merged and dummies left out, and counts."""
     lines = joined_lines(text)
-    groups = OrderedDict()  # key -> list of (d, s, params); first line index kept
-    first_index = {}
+    groups = OrderedDict()  # key -> the fingers as (name, d, s, params)
+    first_index = {}  # key -> where the merged device goes in kept
     kept = []
     dropped = 0
-    for index, line in enumerate(lines):
+    for line in lines:
         mos = parse_mos(line)
         if mos is None:
             kept.append(line)
