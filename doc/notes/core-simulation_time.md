@@ -64,3 +64,5 @@ A clean-clone .ci/run with flash8's layout in the models configuration and the 0
 Magic's extraction of the quantizer added 208 transistors (each finger of the input pairs, and the dummies) and 2,046 capacitors to the whole circuit. A six-cycle DC run with it took 74.6 s against 57.7 s on the schematic, side by side (runs lay/b2 and lay/s2), 3% more iterations at 26% more CPU each. The models configuration now takes the same extraction with each transistor's fingers written as one device with m and the dummies that sit wholly on one rail left out, which draws the same supply charge to 0.03% and took 69.3 s against 70.0 s on the schematic side by side (run s28/dc6n; doc/notes/flash8-merged_extraction.md). Rows (1) to (3) and every whole-circuit run now use the drawn core at the schematic's cost.
 
 The clean-clone run of .ci/run at commit 80be6f3, the first with the drawn quantizer in every whole-circuit run and in the comparator bench, ended SIGNOFF OPEN with every run through: 5,758 s on 8 cores, 654.8 CPU-min, 496.8 of them in 2,854 whole-circuit cycles at 10.45 s a cycle (8.6 to 10.8 s over the sine and dc runs, 46.5 and 49.6 s in the two supply runs with the logic as transistors).
+
+The clean-clone run of the next code change, 97c0244, gave every figure of 80be6f3 to the last digit with the same iterations a cycle, and took 6,199 s and 708.5 CPU-min, 554.2 of them in the whole circuit at 11.65 s a cycle: the same work cost 12% more CPU on the machine that day.
