@@ -9,13 +9,13 @@ STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 LIBERTY := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 RTL := rtl/dcmr.sv
 
-.PHONY: all netlists logic layout extraction layout-plot test signoff sine-plot clean
+.PHONY: all netlists logic model layout extraction layout-plot test signoff sine-plot clean
 
 # The Python packages live in build/venv, which every target that runs a script puts first on the path.
 VENV := build/venv
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-all: netlists logic layout extraction
+all: netlists logic model layout extraction
 
 $(VENV)/installed: requirements.txt
 	python3 -m venv $(VENV)
@@ -48,6 +48,17 @@ build/logic/dcmr_cells.json: $(RTL)
 
 build/logic/dcmr_cells.spice: build/logic/dcmr_cells.json scripts/cells_netlist.py
 	python3 -m scripts.cells_netlist $< $(STDCELL)/spice/sg13g2_stdcell.spice > $@
+
+# MODEL
+# The real-number loop around the RTL, compiled by Verilator for the long records of the
+# model bench, about fifty times the speed of Icarus on this loop.
+MODEL := model/integrator.sv model/flash.sv model/modulator.sv model/modulator_bench.sv
+
+model: build/model/modulator_bench
+
+build/model/modulator_bench: $(RTL) $(MODEL)
+	@mkdir -p $(@D)
+	verilator --binary --timing --top-module modulator_bench -Mdir build/model/obj -o ../modulator_bench $^ > build/model/verilator.log 2>&1 || { cat build/model/verilator.log; exit 1; }
 
 # LAYOUT
 # Magic draws flash8 from the netlist's sizes, and KLayout adds the rppd layers that Magic's
