@@ -51,14 +51,15 @@ build/logic/dcmr_cells.spice: build/logic/dcmr_cells.json scripts/cells_netlist.
 
 # MODEL
 # The real-number loop around the RTL, compiled by Verilator for the long records of the
-# model bench, about fifty times the speed of Icarus on this loop.
+# model bench, about fifty times the speed of Icarus on this loop. Its delays are read from
+# the parameter file at run time, so Verilator cannot see that none is zero (ZERODLY).
 MODEL := model/integrator.sv model/flash.sv model/modulator.sv model/modulator_bench.sv
 
 model: build/model/modulator_bench
 
 build/model/modulator_bench: $(RTL) $(MODEL)
 	@mkdir -p $(@D)
-	verilator --binary --timing --top-module modulator_bench -Mdir build/model/obj -o ../modulator_bench $^ > build/model/verilator.log 2>&1 || { cat build/model/verilator.log; exit 1; }
+	verilator --binary --timing -Wno-ZERODLY --top-module modulator_bench -Mdir build/model/obj -o ../modulator_bench $^ > build/model/verilator.log 2>&1 || { cat build/model/verilator.log; exit 1; }
 
 # LAYOUT
 # Magic draws flash8 from the netlist's sizes, and KLayout adds the rppd layers that Magic's

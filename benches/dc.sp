@@ -20,13 +20,16 @@ xlogic clk rst_n dp0 dp1 dp2 dp3 dp4 dp5 dp6 dp7 dn0 dn1 dn2 dn3 dn4 dn5 dn6 dn7
 
 .control
 save v(clk) v(rst_n) v(d0) v(d1) v(d2) v(d3) v(inp_src) v(inn_src) v(vddd)
++ v(xcore.xloop.x1p) v(xcore.xloop.x1n) v(xcore.x2p) v(xcore.x2n)
 run
 rusage all
 let clk = v(clk)
 let rst_n = v(rst_n)
 let code = (v(d0) + 2*v(d1) + 4*v(d2) + 8*v(d3))/v(vddd)
 let vin = v(inp_src) - v(inn_src)
+let x1 = v(xcore.xloop.x1p) - v(xcore.xloop.x1n)
+let x2 = v(xcore.x2p) - v(xcore.x2n)
 set wr_singlescale
 set wr_vecnames
-wrdata dc.txt clk rst_n code vin
+wrdata dc.txt clk rst_n code vin x1 x2
 .endc

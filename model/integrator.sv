@@ -18,6 +18,7 @@ module integrator (
     real slew = 1.0e9;          // V/ns
     real swing = 1.0e9;         // largest |out|, V
     real window = 38.0;         // phase 2, ns
+    real sample_delay = 0.5;    // falling CLK edge to P1A, which ends the sample, ns
 
     real sampled;
     real a, ideal, step, error, slewing;
@@ -25,8 +26,11 @@ module integrator (
     initial for (int k = 0; k < 8; k++) unit_gain[k] = 1.0 / 16;
 
     // PHASE 1
-    // The input is held on the units when phase 1 ends at the falling edge.
-    always @(negedge clk) sampled = in;
+    // The input is held on the units when P1A opens, just after the falling edge.
+    always @(negedge clk) begin
+        #(sample_delay);
+        sampled = in;
+    end
 
     // PHASE 2
     // Finite gain leaks the held charge and takes a share of the new one:

@@ -7,7 +7,7 @@ module modulator_bench;
     // Plusargs: +params=FILE +out=FILE +cycles=N, and optionally +dc=FS, +amplitude=FS with
     // +frequency=HZ, +cm=V with +cm_frequency=HZ, +noise=V (rms a sample), +seed=N, and
     // +table, which writes the clock, reset, code and both integrator outputs twice a cycle
-    // in the transistor benches' columns instead of one code a cycle.
+    // in the transistor benches' columns instead of the code and x2 once a cycle.
     real period = 81.38, dc = 0.0, amplitude = 0.0, frequency = 0.0;
     real cm_amplitude = 0.0, cm_frequency = 1.0e3, noise = 0.0;
     integer cycles = 0, seed = 1;
@@ -97,7 +97,6 @@ module modulator_bench;
     always @(posedge clk) draw = noise * $dist_normal(seed, 0, 1000000) / 1.0e6;
 
     always @(clk or rst_n or draw) begin
-        #0;
         vin = FULL_SCALE * dc + draw;
         if (rst_n && frequency > 0.0)
             vin += FULL_SCALE * amplitude * $sin(2.0 * PI * frequency * ($realtime - release_at) * 1.0e-9);
@@ -113,7 +112,7 @@ module modulator_bench;
         handle = $fopen(out_file, "w");
         if (handle == 0) $fatal(1, "model: cannot write %0s", out_file);
         if (tabulate) $fwrite(handle, "time clk rst_n code vin x1 x2\n");
-        else $fwrite(handle, "code\n");
+        else $fwrite(handle, "code x2\n");
     end
 
     // The table has a row a quarter cycle after each edge, so every edge lies midway between rows.
@@ -128,7 +127,7 @@ module modulator_bench;
 
     always @(negedge clk) begin
         if (rst_n) begin
-            if (!tabulate) $fwrite(handle, "%0d\n", dout);
+            if (!tabulate) $fwrite(handle, "%0d %.6e\n", dout, dut.x2);
             written++;
             if (written >= cycles) begin
                 $fclose(handle);

@@ -1,14 +1,20 @@
-"""Mean code error of the DC bench."""
+"""Mean code error of the DC bench, and the nominal model's agreement with the transistors."""
 
 import os
 import sys
+from pathlib import Path
 
 import numpy as np
 
-from scripts.waveform import FULL_SCALE, MeasureError, code_to_fs, codes, cycle_instants, read_table
+from scripts import loop_model
+from scripts.characterise import CharacterisationError, dac_caps, model_parameters
+from scripts.waveform import FULL_SCALE, MeasureError, code_to_fs, codes, cycle_instants, read_table, rising_edges, sample
 
 DISCARD = 32
 COUNT = 96
+CYCLES = 132            # as benches/dc.sp runs
+FIRST_CYCLES = 3        # integrator outputs compared from reset release, before x1's error ramps x2
+BEFORE_EDGE = 1e-9      # a transistor output is read this long before the rising edge that ends phase 2
 
 
 def mean_error_pct(table):
@@ -20,15 +26,63 @@ def mean_error_pct(table):
     return 100 * abs(float(np.mean(output)) - level / FULL_SCALE), float(np.mean(output))
 
 
+def phase2_ends(table, offset):
+    """x1 and x2 at the end of each of the first FIRST_CYCLES phases 2 after reset release,
+    read offset from the rising edge that ends each: before it on transistors, after it
+    on the model, whose outputs step at the edge."""
+    edges = rising_edges(table["time"], table["clk"])
+    released = rising_edges(table["time"], table["rst_n"])
+    if released.size != 1:
+        raise MeasureError(f"reset is released {released.size} times, not once")
+    edges = edges[edges > released[0]][:FIRST_CYCLES]
+    if edges.size < FIRST_CYCLES:
+        raise MeasureError(f"the run has {edges.size} cycles after reset, and {FIRST_CYCLES} are needed")
+    return (sample(table["time"], table["x1"], edges + offset), sample(table["time"], table["x2"], edges + offset))
+
+
+def agreement(transistors, model, period):
+    """|model mean code - transistor mean code| in % of FS, and the largest x1 and x2 differences in mV."""
+    _, transistor_mean = mean_error_pct(transistors)
+    _, model_mean = mean_error_pct(model)
+    x1_t, x2_t = phase2_ends(transistors, -BEFORE_EDGE)
+    x1_m, x2_m = phase2_ends(model, period / 4)
+    return {"agree_err_pct": 100 * abs(model_mean - transistor_mean), "model_mean_code_fs": model_mean,
+            "first_x1_err_mv": 1e3 * float(np.max(np.abs(x1_m - x1_t))),
+            "first_x2_err_mv": 1e3 * float(np.max(np.abs(x2_m - x2_t)))}
+
+
+def model_table(folder, vin, mode):
+    """The nominal, noiseless model at this corner from the transistors' reset state, as a table."""
+    header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
+    rows = model_parameters(header, netlist, mode, folder, dac_caps(header, netlist, folder))
+    parameter_file = folder / "model_parameters.txt"
+    loop_model.write_parameters(parameter_file, rows)
+    out = folder / "dc_model.txt"
+    loop_model.simulate(parameter_file, out, CYCLES, dc=vin, table=True)
+    return read_table(out, ["clk", "rst_n", "code", "vin", "x1", "x2"])
+
+
 def main():
-    path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), "dc.txt")
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        error, mean = mean_error_pct(read_table(path, ["clk", "rst_n", "code", "vin"]))
+        transistors = read_table(folder / "dc.txt", ["clk", "rst_n", "code", "vin", "x1", "x2"])
+        error, mean = mean_error_pct(transistors)
     except MeasureError as error:
         print(f"Error: dc post: {error}")
         return 1
     print(f"mean_err_pct = {error:.4f}")
     print(f"mean_code_fs = {mean:.5f}")
+
+    try:
+        mode = int(float(os.environ["SIGNOFF_MODE"]))
+        vin = float(os.environ["SIGNOFF_VIN"])
+        model = model_table(folder / "model", vin, mode)
+        values = agreement(transistors, model, loop_model.PERIOD_NS[mode] * 1e-9)
+    except (MeasureError, CharacterisationError, loop_model.ModelError, KeyError, OSError, ValueError) as error:
+        print(f"Error: dc post, agreement: {error}")
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value:.5g}")
     return 0
 
 

@@ -1,0 +1,69 @@
+"""Block figures for the model at signoff's corner and seed."""
+
+import math
+import re
+from pathlib import Path
+
+from scripts import char_integrators, char_thresholds, loop_model
+from scripts.comp_bench import simulate
+from scripts.noise_post import SPECTRA, NoiseError, inband_terms, read_raw, read_setup
+
+NOISE_DECK = Path("benches/noise.sp")
+
+
+class CharacterisationError(Exception):
+    pass
+
+
+def corner_deck(text, header, netlist, mode):
+    """A bench deck of the project at the run's corner: its hand-run models and cell netlists
+    give way to signoff's header and netlist, as signoff does for a deck, and MODE is set."""
+    title, *lines = text.splitlines()
+    out = [title, f".include {header}", f".include {netlist}"]
+    for line in lines:
+        words = line.split()
+        keyword = words[0].lower() if words else ""
+        if keyword == ".lib" or (keyword == ".include" and "build/netlist/" in line):
+            continue
+        if keyword == ".include" and words[1].startswith("../"):
+            line = f".include {(NOISE_DECK.parent / words[1]).resolve()}"
+        elif keyword == ".param" and re.search(r"\bmode\s*=", line):
+            line = f".param mode={mode}"
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
+def noise_inband(header, netlist, mode, folder):
+    """In-band input-referred noise of the first integrator in V rms, the noise bench's estimate."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / "noise.sp"
+    deck.write_text(corner_deck(NOISE_DECK.read_text(), header, netlist, mode))
+    _, trouble = simulate(deck)
+    if trouble:
+        raise CharacterisationError(trouble)
+    try:
+        setup = read_setup(folder / "noise_setup.txt")
+        terms, _ = inband_terms(setup, *[read_raw(folder / f"noise_{name}.raw") for name in SPECTRA])
+    except NoiseError as error:
+        raise CharacterisationError(f"noise: {error}") from None
+    return math.sqrt(sum(terms.values()))
+
+
+def model_parameters(header, netlist, mode, folder, caps):
+    """The model's parameter rows for one mode, from the integrators and the thresholds in operation."""
+    folder = Path(folder)
+    try:
+        integrators = char_integrators.integrators(header, netlist, mode, folder / f"integrators_{mode}")
+        source = {key: integrators[key] for key in ("zout_g_s", "zout_l_h", "zout_c_f")}
+        thresholds = char_thresholds.thresholds(header, netlist, mode, folder / f"thresholds_{mode}", source)
+        return loop_model.parameters(caps, integrators, thresholds, mode)
+    except (char_integrators.CharError, char_thresholds.CharError, loop_model.ModelError) as error:
+        raise CharacterisationError(str(error)) from None
+
+
+def dac_caps(header, netlist, folder):
+    try:
+        return char_integrators.dac_caps(header, netlist, Path(folder) / "caps")
+    except char_integrators.CharError as error:
+        raise CharacterisationError(str(error)) from None
