@@ -19,7 +19,7 @@ module modulator_bench;
     localparam real PI = 3.14159265358979;
 
     logic clk = 1'b0, rst_n = 1'b0;
-    real vin = 0.0, vcm = VCM, start, release_at, draw = 0.0;
+    real vin = 0.0, vcm = VCM, start, release_at = 1.0e30, draw = 0.0, now_input;
     logic [3:0] dout;
 
     modulator dut (.clk, .rst_n, .vin, .vcm, .dout);
@@ -94,13 +94,18 @@ module modulator_bench;
 
     // INPUT
     // A new noise draw after every sampling edge, held until the next one.
+    function automatic real signal_at(real at);
+        signal_at = FULL_SCALE * dc + draw;
+        if (at >= release_at && frequency > 0.0)
+            signal_at += FULL_SCALE * amplitude * $sin(2.0 * PI * frequency * (at - release_at) * 1.0e-9);
+    endfunction
+
     always @(posedge clk) draw = noise * $dist_normal(seed, 0, 1000000) / 1.0e6;
 
     always @(clk or rst_n or draw) begin
-        vin = FULL_SCALE * dc + draw;
-        if (rst_n && frequency > 0.0)
-            vin += FULL_SCALE * amplitude * $sin(2.0 * PI * frequency * ($realtime - release_at) * 1.0e-9);
-        vcm = VCM + cm_amplitude * $sin(2.0 * PI * cm_frequency * $realtime * 1.0e-9);
+        now_input = $realtime;
+        vin = signal_at(now_input);
+        vcm = VCM + cm_amplitude * $sin(2.0 * PI * cm_frequency * now_input * 1.0e-9);
     end
 
     // OUTPUT
@@ -121,7 +126,7 @@ module modulator_bench;
             #(period / 4);
             now = $realtime;
             $fwrite(handle, "%.6e %.3f %.3f %.3f %.9e %.9e %.9e\n", now * 1.0e-9, clk ? 1.2 : 0.0,
-                    rst_n ? 1.2 : 0.0, 1.0 * dout, vin, dut.x1, dut.x2);
+                    rst_n ? 1.2 : 0.0, 1.0 * dout, signal_at(now), dut.x1, dut.x2);
         end
     end
 

@@ -1,6 +1,7 @@
 """Block figures for the model at signoff's corner and seed."""
 
 import math
+import os
 import re
 from pathlib import Path
 
@@ -67,3 +68,13 @@ def dac_caps(header, netlist, folder):
         return char_integrators.dac_caps(header, netlist, Path(folder) / "caps")
     except char_integrators.CharError as error:
         raise CharacterisationError(str(error)) from None
+
+
+def nominal_parameters(folder, mode):
+    """The parameter file of the model at the run's corner, for the transistor benches' post scripts."""
+    header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "parameters.txt"
+    loop_model.write_parameters(path, model_parameters(header, netlist, mode, folder, dac_caps(header, netlist, folder)))
+    return path

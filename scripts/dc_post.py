@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from scripts import loop_model
-from scripts.characterise import CharacterisationError, dac_caps, model_parameters
+from scripts.characterise import CharacterisationError, nominal_parameters
 from scripts.waveform import FULL_SCALE, MeasureError, code_to_fs, codes, cycle_instants, read_table, rising_edges, sample
 
 DISCARD = 32
@@ -53,12 +53,8 @@ def agreement(transistors, model, period):
 
 def model_table(folder, vin, mode):
     """The nominal, noiseless model at this corner from the transistors' reset state, as a table."""
-    header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
-    rows = model_parameters(header, netlist, mode, folder, dac_caps(header, netlist, folder))
-    parameter_file = folder / "model_parameters.txt"
-    loop_model.write_parameters(parameter_file, rows)
     out = folder / "dc_model.txt"
-    loop_model.simulate(parameter_file, out, CYCLES, dc=vin, table=True)
+    loop_model.simulate(nominal_parameters(folder, mode), out, CYCLES, dc=vin, table=True)
     return read_table(out, ["clk", "rst_n", "code", "vin", "x1", "x2"])
 
 
