@@ -89,7 +89,7 @@ layout-plot: build/layout/flash8.gds
 	klayout -zz -r layout/plot.py -rd gds=$< -rd png=doc/flash8_layout.png
 
 # CHECKS
-test: $(VENV)/installed
+test: $(VENV)/installed model
 	python3 -m pytest -q tests
 
 # The whole circuit at typical in the wide mode, with its plot.
