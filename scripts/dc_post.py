@@ -26,34 +26,31 @@ def mean_error_pct(table):
     return 100 * abs(float(np.mean(output)) - level / FULL_SCALE), float(np.mean(output))
 
 
-def phase2_steps(table, offset):
-    """The steps of x1 and x2 over each of the first FIRST_CYCLES phases 2 after reset release,
-    from the last phase 2 under reset on. Each output is read offset from the rising edge that
-    ends its phase 2: before it on transistors, after it on the model, whose outputs step at
-    the edge. Steps leave out the offsets that reset leaves behind."""
+def phase2_ends(table, offset):
+    """x1 and x2 at the end of each of the first FIRST_CYCLES phases 2 after reset release, read
+    offset from the rising edge that ends each: before it on transistors, after it on the model,
+    whose outputs step at the edge."""
     edges = rising_edges(table["time"], table["clk"])
     released = rising_edges(table["time"], table["rst_n"])
     if released.size != 1:
         raise MeasureError(f"reset is released {released.size} times, not once")
-    before = edges[edges < released[0]]
-    after = edges[edges > released[0]][:FIRST_CYCLES]
-    if before.size < 1 or after.size < FIRST_CYCLES:
-        raise MeasureError(f"the run has {after.size} cycles after reset and {before.size} under it, "
-                           f"and {FIRST_CYCLES} and 1 are needed")
-    instants = np.concatenate(([before[-1]], after)) + offset
-    return tuple(np.diff(sample(table["time"], table[name], instants)) for name in ("x1", "x2"))
+    edges = edges[edges > released[0]][:FIRST_CYCLES]
+    if edges.size < FIRST_CYCLES:
+        raise MeasureError(f"the run has {edges.size} cycles after reset, and {FIRST_CYCLES} are needed")
+    return tuple(sample(table["time"], table[name], edges + offset) for name in ("x1", "x2"))
 
 
 def agreement(transistors, model, period):
-    """|model mean code - transistor mean code| in % of FS, and the largest differences of the
-    x1 and x2 steps in the first cycles in mV."""
+    """|model mean code - transistor mean code| in % of FS, and the largest differences of x1
+    and of x2 in the first cycles in mV."""
     _, transistor_mean = mean_error_pct(transistors)
     _, model_mean = mean_error_pct(model)
-    x1_t, x2_t = phase2_steps(transistors, -BEFORE_EDGE)
-    x1_m, x2_m = phase2_steps(model, period / 4)
+    x1_t, x2_t = phase2_ends(transistors, -BEFORE_EDGE)
+    x1_m, x2_m = phase2_ends(model, period / 4)
+    # x2 is taken from its value after the first phase 2, which holds int2's offset at release.
     return {"agree_err_pct": 100 * abs(model_mean - transistor_mean), "model_mean_code_fs": model_mean,
             "first_x1_err_mv": 1e3 * float(np.max(np.abs(x1_m - x1_t))),
-            "first_x2_err_mv": 1e3 * float(np.max(np.abs(x2_m - x2_t)))}
+            "first_x2_err_mv": 1e3 * float(np.max(np.abs((x2_m - x2_m[0]) - (x2_t - x2_t[0]))))}
 
 
 def model_table(folder, vin, mode):
