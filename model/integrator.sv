@@ -12,13 +12,14 @@ module integrator (
     // PARAMETERS
     // Set by the bench from the characterisation before reset is released.
     real unit_gain [8];         // C_k / Cf, each side's ratio averaged
-    real full_scale = 0.4;      // VREFP - VREFN, V
+    real full_scale = 0.4;      // VREFP - VREFN at the pins, V
     real dc_gain = 1.0e9;       // OTA differential gain
     real tau = 0.0;             // closed-loop time constant in phase 2, ns
     real slew = 1.0e9;          // V/ns
     real swing = 1.0e9;         // largest |out|, V
     real window = 38.0;         // phase 2, ns
     real sample_delay = 0.5;    // falling CLK edge to P1A, which ends the sample, ns
+    real start = 0.0;           // output while reset is held, V
 
     real sampled;
     real a, ideal, step, error, slewing;
@@ -37,7 +38,7 @@ module integrator (
     // x[n+1] = (1 + 1/A) x[n] / (1 + (1 + a)/A) + sum_k g_k (u - (2 T_k - 1) FS) / (1 + (1 + a)/A)
     always @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            out = 0.0;
+            out = start;
         end else begin
             a = 0.0;
             ideal = 0.0;

@@ -5,7 +5,8 @@ module modulator_bench;
 
     // STIMULUS
     // Plusargs: +params=FILE +out=FILE +cycles=N, and optionally +dc=FS, +amplitude=FS with
-    // +frequency=HZ, +cm=V with +cm_frequency=HZ, +noise=V (rms a sample), +seed=N, and
+    // +frequency=HZ, +cm=V with +cm_frequency=HZ, +noise=V (rms a sample), +seed=N,
+    // +x1_start=V and +x2_start=V, the integrator outputs that reset leaves, and
     // +table, which writes the clock, reset, code and both integrator outputs twice a cycle
     // in the transistor benches' columns instead of the code and x2 once a cycle.
     real period = 81.38, dc = 0.0, amplitude = 0.0, frequency = 0.0;
@@ -19,15 +20,16 @@ module modulator_bench;
     localparam real PI = 3.14159265358979;
 
     logic clk = 1'b0, rst_n = 1'b0;
-    real vin = 0.0, vcm = VCM, start, release_at = 1.0e30, draw = 0.0, now_input;
+    real vin = 0.0, vcm = VCM, first_edge, release_at = 1.0e30, draw = 0.0, now_input;
     logic [3:0] dout;
 
     modulator dut (.clk, .rst_n, .vin, .vcm, .dout);
 
     // PARAMETERS
     // One "name index value" a line, from the characterisation at the run's corner:
-    // period, phase 2, strobe delay, 8 unit gains and 4 OTA figures an integrator, 16 thresholds.
-    localparam int PARAMETERS = 3 + 2 * (8 + 4) + 16;
+    // period, phase 2, strobe delay, reference, 8 unit gains and 4 OTA figures an integrator,
+    // 16 thresholds.
+    localparam int PARAMETERS = 4 + 2 * (8 + 4) + 16;
     task automatic load(input reg [8*256-1:0] path);
         reg [8*24-1:0] name;
         integer handle, index, found, loaded = 0;
@@ -44,6 +46,10 @@ module modulator_bench;
                 dut.int2.window = value;
             end
             else if (name == "strobe_ns") dut.strobe_delay = value;
+            else if (name == "reference_v") begin
+                dut.int1.full_scale = value;
+                dut.int2.full_scale = value;
+            end
             else if (name == "int1_gain") dut.int1.unit_gain[index] = value;
             else if (name == "int2_gain") dut.int2.unit_gain[index] = value;
             else if (name == "int1_dc_gain") dut.int1.dc_gain = value;
@@ -77,12 +83,14 @@ module modulator_bench;
         void'($value$plusargs("cm_frequency=%f", cm_frequency));
         void'($value$plusargs("noise=%f", noise));
         void'($value$plusargs("seed=%d", seed));
+        void'($value$plusargs("x1_start=%f", dut.int1.start));
+        void'($value$plusargs("x2_start=%f", dut.int2.start));
         tabulate = $test$plusargs("table") != 0;
         load(params_file);
 
-        start = period / 4;
-        release_at = start + 1.3 * period;
-        #(start);
+        first_edge = period / 4;
+        release_at = first_edge + 1.3 * period;
+        #(first_edge);
         forever begin
             clk = 1'b1;
             #(period / 2) clk = 1'b0;

@@ -53,17 +53,20 @@ def noise_inband(header, netlist, mode, folder):
 
 def model_parameters(header, netlist, mode, folder, caps):
     """The model's parameter rows for one mode, from the integrators and the thresholds in operation."""
-    folder = Path(folder)
+    folders = [Path(folder) / f"{name}_{mode}" for name in ("integrators", "thresholds")]
+    for path in folders:
+        path.mkdir(parents=True, exist_ok=True)
     try:
-        integrators = char_integrators.integrators(header, netlist, mode, folder / f"integrators_{mode}")
+        integrators = char_integrators.integrators(header, netlist, mode, folders[0])
         source = {key: integrators[key] for key in ("zout_g_s", "zout_l_h", "zout_c_f")}
-        thresholds = char_thresholds.thresholds(header, netlist, mode, folder / f"thresholds_{mode}", source)
+        thresholds = char_thresholds.thresholds(header, netlist, mode, folders[1], source)
         return loop_model.parameters(caps, integrators, thresholds, mode)
     except (char_integrators.CharError, char_thresholds.CharError, loop_model.ModelError) as error:
         raise CharacterisationError(str(error)) from None
 
 
 def dac_caps(header, netlist, folder):
+    (Path(folder) / "caps").mkdir(parents=True, exist_ok=True)
     try:
         return char_integrators.dac_caps(header, netlist, Path(folder) / "caps")
     except char_integrators.CharError as error:

@@ -53,10 +53,22 @@ def agreement(transistors, model, period):
             "first_x2_err_mv": 1e3 * float(np.max(np.abs((x2_m - x2_m[0]) - (x2_t - x2_t[0]))))}
 
 
-def model_table(folder, vin, mode):
+def reset_state(table):
+    """x1 and x2 as reset leaves them, at the end of the phase 1 in which it is released."""
+    edges = rising_edges(table["time"], -table["clk"])
+    released = rising_edges(table["time"], table["rst_n"])
+    if released.size != 1:
+        raise MeasureError(f"reset is released {released.size} times, not once")
+    falling = edges[edges > released[0]]
+    if falling.size < 1:
+        raise MeasureError("the clock does not fall after reset release")
+    return tuple(float(sample(table["time"], table[name], [falling[0] - BEFORE_EDGE])[0]) for name in ("x1", "x2"))
+
+
+def model_table(folder, vin, mode, start):
     """The nominal, noiseless model at this corner from the transistors' reset state, as a table."""
     out = folder / "dc_model.txt"
-    loop_model.simulate(nominal_parameters(folder, mode), out, CYCLES, dc=vin, table=True)
+    loop_model.simulate(nominal_parameters(folder, mode), out, CYCLES, dc=vin, table=True, x1_start=start[0], x2_start=start[1])
     return read_table(out, ["clk", "rst_n", "code", "vin", "x1", "x2"])
 
 
@@ -74,7 +86,7 @@ def main():
     try:
         mode = int(float(os.environ["SIGNOFF_MODE"]))
         vin = float(os.environ["SIGNOFF_VIN"])
-        model = model_table(folder / "model", vin, mode)
+        model = model_table(folder / "model", vin, mode, reset_state(transistors))
         values = agreement(transistors, model, loop_model.PERIOD_NS[mode] * 1e-9)
     except (MeasureError, CharacterisationError, loop_model.ModelError, KeyError, OSError, ValueError) as error:
         print(f"Error: dc post, agreement: {error}")

@@ -29,9 +29,13 @@ def unit_gains(units_p, units_n, feedback_p, feedback_n):
 def parameters(caps, integrators, thresholds, mode):
     """Rows (name, index, value) of the model's parameter file for one mode.
 
-    int1's swing is not measured: its output stage is int2's at the same current density,
-    so int2's limit stands for both."""
-    rows = [("period_ns", 0, PERIOD_NS[mode]), ("phase2_ns", 0, PERIOD_NS[mode] / 2 - GAP_NS), ("strobe_ns", 0, STROBE_NS)]
+    The DAC's reference is VREFP - VREFN at the pins, less than the bench's 0.4 V by the drop
+    of the ladder current in the bench's source impedance, and read from the taps, which span
+    7/8 of it. int1's swing is not measured: its output stage is int2's at the same current
+    density, so int2's limit stands for both."""
+    taps = thresholds["taps"]
+    rows = [("period_ns", 0, PERIOD_NS[mode]), ("phase2_ns", 0, PERIOD_NS[mode] / 2 - GAP_NS), ("strobe_ns", 0, STROBE_NS),
+            ("reference_v", 0, (taps[7] - taps[0]) * 8 / 7)]
     for stage in (1, 2):
         gains = unit_gains(caps[f"c{stage}p"], caps[f"c{stage}n"], caps[f"cf{stage}p"], caps[f"cf{stage}n"])
         rows += [(f"int{stage}_gain", k, gain) for k, gain in enumerate(gains)]

@@ -10,7 +10,7 @@ PERIOD_S = loop_model.PERIOD_NS[1] * 1e-9
 
 
 def ideal_rows(gain1=1 / 16, gain2=1 / 4, thresholds_p=TAPS, tau_ns=1e-6):
-    rows = [("period_ns", 0, loop_model.PERIOD_NS[1]), ("phase2_ns", 0, 38.0), ("strobe_ns", 0, 1.5)]
+    rows = [("period_ns", 0, loop_model.PERIOD_NS[1]), ("phase2_ns", 0, 38.0), ("strobe_ns", 0, 1.5), ("reference_v", 0, 0.4)]
     for stage, gain in ((1, gain1), (2, gain2)):
         gains = gain if isinstance(gain, list) else [gain] * 8
         rows += [(f"int{stage}_gain", k, g) for k, g in enumerate(gains)]
@@ -97,6 +97,7 @@ def test_thresholds_out_of_order_fail():
     integrators = {"a0_1": 1e3, "a0_2": 1e3, "tau1_ns": 4, "tau2_ns": 4, "sr1_v_ns": 0.1, "sr2_v_ns": 0.1, "swing2_v": 1}
     swapped = TAPS[:3] + [TAPS[4], TAPS[3]] + TAPS[5:]
     with pytest.raises(loop_model.ModelError, match="rising order"):
-        loop_model.parameters(caps, integrators, {"thp": swapped, "thn": TAPS}, 1)
-    rows = loop_model.parameters(caps, integrators, {"thp": TAPS, "thn": TAPS}, 1)
+        loop_model.parameters(caps, integrators, {"thp": swapped, "thn": TAPS, "taps": TAPS}, 1)
+    rows = loop_model.parameters(caps, integrators, {"thp": TAPS, "thn": TAPS, "taps": [tap - 0.00175 * k / 7 for k, tap in enumerate(TAPS)]}, 1)
     assert ("int1_gain", 3, 1.0 / 16) in rows
+    assert [value for name, _, value in rows if name == "reference_v"] == [pytest.approx(0.398)]
