@@ -73,11 +73,43 @@ def dac_caps(header, netlist, folder):
         raise CharacterisationError(str(error)) from None
 
 
+def deck_header(deck, folder):
+    """The corner's lines of a deck that signoff ran, as a header file in folder.
+
+    signoff writes the header file that it names in SIGNOFF_HEADER for a command alone. For
+    a deck it puts the same lines at the top of the deck, before the cells, followed by the
+    row's own parameters, which the characterisation sets itself."""
+    try:
+        lines = Path(deck).read_text().splitlines()
+    except OSError as error:
+        raise CharacterisationError(f"no deck to read the corner from: {error}") from None
+    header = []
+    for line in lines[1:]:
+        words = line.split()
+        if words[:2] == [".include", "cells.spice"]:
+            break
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() not in (".lib", ".include", ".option", ".options", ".temp", ".param"):
+            raise CharacterisationError(f"{deck}: an unexpected line before the cells: {line}")
+        if words[0].lower() == ".param" and not re.fullmatch(r"vddd?=\S+", words[1]):
+            continue
+        header.append(line)
+    else:
+        raise CharacterisationError(f"{deck}: no cells")
+    if not any(line.startswith(".temp") for line in header) or not any(line.startswith(".lib") for line in header):
+        raise CharacterisationError(f"{deck}: no temperature or models before the cells")
+    path = Path(folder) / "header.spice"
+    path.write_text("\n".join(header) + "\n")
+    return path
+
+
 def nominal_parameters(folder, mode):
-    """The parameter file of the model at the run's corner, for the transistor benches' post scripts."""
-    header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
+    """The parameter file of the model at the corner of a deck that signoff ran, for its post script."""
+    run = Path(os.environ["SIGNOFF_DIR"])
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    header, netlist = deck_header(run / "run.sp", folder), Path(os.environ["SIGNOFF_NETLIST"])
     path = folder / "parameters.txt"
     loop_model.write_parameters(path, model_parameters(header, netlist, mode, folder, dac_caps(header, netlist, folder)))
     return path
