@@ -25,12 +25,11 @@ OVERDRIVE = -0.6                    # int2's references in the saturating step, 
 STEP_AT = 0.5e-9
 EDGE = 0.1e-9
 DELAY_HZ = 1e6
-ZOUT_BAND = (1e6, 1e9)
 CM_NODES = ("x1", "xint1.sum", "x2", "xint2.sum")
 CM_LIMIT = 0.02
 BIAS_DROP = {0: (0.42, 0.425), 1: (0.52, 0.52)}          # VDD less IB1 and IB2 at typical, narrow and wide
 TAILS = (0.49, 0.53, 0.63, 0.63, 0.65, 0.69, 0.73, 0.77)   # comparator tails in reset at typical
-DATA = ("ac_phase2.txt", "tran.txt", "zout.txt")
+DATA = ("ac_phase2.txt", "tran.txt")
 
 
 class CharError(Exception):
@@ -247,7 +246,7 @@ def integrators_deck(header, netlist, mode):
     window = WINDOW[mode]
     overdrive_at = STEP_AT + 2 * window
     paths = [f"l{path}{index}" for index in (1, 2) for path in ("sp", "sn", "cm")]
-    lines = ["* integrator OTAs: gain, settling, slewing, swing and output impedance",
+    lines = ["* integrator OTAs: gain, settling, slewing and swing",
              f".include {header}", f".include {netlist}", f".include {INTEGRATOR}", f".include {QUANTIZER}",
              "",
              "* SUPPLIES AND BIAS",
@@ -267,14 +266,13 @@ def integrators_deck(header, netlist, mode):
              *integrator(1), *integrator(2),
              "xquant x2p x2n qrefp qrefn off " + " ".join(f"dp{k}" for k in range(8)) + " "
              + " ".join(f"dn{k}" for k in range(8)) + " vdda 0 vddd 0 quantizer",
-             "iz 0 x2p dc 0 ac 0",
              "",
              "* STARTING POINTS",
              ".nodeset " + " ".join(f"v(d{side}{k})=0" for side in "pn" for k in range(8)),
              *bias_nodesets(mode),
              *tail_nodesets(netlist),
              "",
-             # A floating net of the drawn core, held only by 1e15 ohm, made the phase 1 operating point
+             # A floating net of the drawn core, held only by 1e15 ohm, made an operating point
              # of a mismatch sample singular, and gmin stepping then took 2,300 iterations.
              ".options rshunt=1e12 klu method=gear noopiter=0 itl1=200 keepopinfo acct",
              ".control",
@@ -287,15 +285,6 @@ def integrators_deck(header, netlist, mode):
              *[f"alter {path} = 1" for path in paths],
              f"tran 0.1n {overdrive_at + window:.6g} 0 {window / 25:.6g}",
              "wrdata tran.txt v(x1p)-v(x1n) v(x2p)-v(x2n)",
-             "",
-             "* PHASE 1",
-             "let on = op1.v(vddd)", "alter vp1 dc = $&on", "alter vp1b dc = 0", "alter vp2 dc = 0", "alter vp2b dc = $&on",
-             *[f"alter @vr{index}{side}[acmag] = 0" for index in (1, 2) for side in "pn"],
-             "alter @iz[acmag] = 1",
-             *[f"alter {path} = 1e12" for path in paths],
-             f"ac dec 10 {ZOUT_BAND[0]:g} {ZOUT_BAND[1]:g}",
-             *operating_point_checks("op2"),
-             "wrdata zout.txt v(x2p)",
              "rusage all", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -379,31 +368,9 @@ def step_figures(data, mode):
     return result
 
 
-def admittance_fit(data):
-    """G, L and C of Y = G + 1/(j w L) + j w C fitted to int2's output in phase 1 (columns
-    frequency and the voltage for 1 A, real and imaginary) by linear least squares on the
-    relative error, and the largest relative error of the fit."""
-    omega = 2 * math.pi * data[:, 0]
-    admittance = 1 / (data[:, 1] + 1j * data[:, 2])
-    weight = 1 / abs(admittance)
-    basis = np.column_stack([np.ones_like(omega), 1 / (1j * omega), 1j * omega]) * weight[:, None]
-    target = admittance * weight
-    # The columns differ by 17 decades over the band, so each is scaled to unit length.
-    system = np.vstack([basis.real, basis.imag])
-    scale = np.linalg.norm(system, axis=0)
-    solution = np.linalg.lstsq(system / scale, np.concatenate([target.real, target.imag]), rcond=None)[0] / scale
-    conductance, inverse_inductance, capacitance = solution
-    if inverse_inductance == 0:
-        raise CharError("the fit has no inductive term")
-    fitted = conductance + inverse_inductance / (1j * omega) + 1j * omega * capacitance
-    return {"zout_g_s": conductance, "zout_l_h": 1 / inverse_inductance, "zout_c_f": capacitance,
-            "zout_fit_err": max(abs(fitted - admittance) / abs(admittance))}
-
-
 def operating_points(text):
     """Checks the operating points from the log: every output and summing-node common mode
-    within 20 mV of VCM, and int2's bottom plates on VREFP in phase 2 (op1) and on its input
-    in phase 1 (op2)."""
+    within 20 mV of VCM, and int2's bottom plates on VREFP, as in phase 2."""
     modes, plates = {}, {}
     for line in text.splitlines():
         words = line.split()
@@ -414,14 +381,13 @@ def operating_points(text):
                 plates[words[1]] = float(words[2])
         except ValueError:
             raise CharError(f"garbled line: {line.strip()}") from None
-    if len(modes) != 2 * len(CM_NODES) or sorted(plates) != ["op1", "op2"]:
+    if len(modes) != len(CM_NODES) or sorted(plates) != ["op1"]:
         raise CharError("the log lacks the operating-point checks")
     for (plot, node), offset in modes.items():
         if abs(offset) > CM_LIMIT:
             raise CharError(f"the common mode of {node} in {plot} is {offset * 1e3:.1f} mV from VCM")
-    for plot, expected, phase in (("op1", VREFP, 2), ("op2", VCM, 1)):
-        if abs(plates[plot] - expected) > 0.01:
-            raise CharError(f"int2's bottom plate is at {plates[plot]:.3f} V in {plot}, so not in phase {phase}")
+    if abs(plates["op1"] - VREFP) > 0.01:
+        raise CharError(f"int2's bottom plate is at {plates['op1']:.3f} V, so not in phase 2")
 
 
 def integrators(header, netlist, mode, folder):
@@ -433,7 +399,6 @@ def integrators(header, netlist, mode, folder):
     operating_points(run(path, DATA))
     result = gain_and_delay(table(folder / "ac_phase2.txt", 9))
     result.update(step_figures(table(folder / "tran.txt", 3), mode))
-    result.update(admittance_fit(table(folder / "zout.txt", 3)))
     return result
 
 

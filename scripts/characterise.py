@@ -58,8 +58,7 @@ def model_parameters(header, netlist, mode, folder, caps):
         path.mkdir(parents=True, exist_ok=True)
     try:
         integrators = char_integrators.integrators(header, netlist, mode, folders[0])
-        source = {key: integrators[key] for key in ("zout_g_s", "zout_l_h", "zout_c_f")}
-        thresholds = char_thresholds.thresholds(header, netlist, mode, folders[1], source)
+        thresholds = char_thresholds.thresholds(header, netlist, mode, folders[1])
         return loop_model.parameters(caps, integrators, thresholds, mode)
     except (char_integrators.CharError, char_thresholds.CharError, loop_model.ModelError) as error:
         raise CharacterisationError(str(error)) from None

@@ -193,33 +193,11 @@ def test_an_integrator_that_does_not_move_fails():
         char.step_figures(data, 1)
 
 
-# OUTPUT IMPEDANCE
-
-def test_an_exact_admittance_is_recovered():
-    frequency = np.logspace(6, 9, 31)
-    omega = 2 * math.pi * frequency
-    admittance = 2e-4 + 1 / (1j * omega * 5e-6) + 1j * omega * 0.3e-12
-    impedance = 1 / admittance
-    found = char.admittance_fit(np.column_stack([frequency, impedance.real, impedance.imag]))
-    assert found["zout_g_s"] == pytest.approx(2e-4, rel=1e-6)
-    assert found["zout_l_h"] == pytest.approx(5e-6, rel=1e-6)
-    assert found["zout_c_f"] == pytest.approx(0.3e-12, rel=1e-6)
-    assert found["zout_fit_err"] < 1e-9
-
-
-def test_figures_of_the_typical_impedance():
-    found = char.admittance_fit(char.table(CASES / "zout.txt", 3))
-    assert found["zout_g_s"] == pytest.approx(4.423877e-4, rel=1e-5)
-    assert found["zout_l_h"] == pytest.approx(-3.020157e-3, rel=1e-5)
-    assert found["zout_c_f"] == pytest.approx(4.395838e-13, rel=1e-5)
-    assert found["zout_fit_err"] == pytest.approx(0.7535469, rel=1e-5)
-
-
 # OPERATING POINT AND RUNS
 
-def checks(offsets, plates=(0.8, 0.6)):
-    lines = [f"cm {plot} {node} {offset}" for plot in ("op1", "op2") for node, offset in zip(char.CM_NODES, offsets)]
-    return "\n".join(lines + [f"plate op{n} {volts}" for n, volts in enumerate(plates, 1)]) + "\n"
+def checks(offsets, plate=0.8):
+    lines = [f"cm op1 {node} {offset}" for node, offset in zip(char.CM_NODES, offsets)]
+    return "\n".join(lines + [f"plate op1 {plate}"]) + "\n"
 
 
 def test_operating_points_near_vcm_pass():
@@ -231,9 +209,9 @@ def test_a_common_mode_off_vcm_fails():
         char.operating_points(checks([0.006, 0, -0.025, 0]))
 
 
-def test_phase_1_that_did_not_take_fails():
-    with pytest.raises(CharError, match="not in phase 1"):
-        char.operating_points(checks([0, 0, 0, 0], plates=(0.8, 0.8)))
+def test_phase_2_that_did_not_take_fails():
+    with pytest.raises(CharError, match="not in phase 2"):
+        char.operating_points(checks([0, 0, 0, 0], plate=0.6))
 
 
 def test_missing_operating_point_checks_fail():
@@ -259,14 +237,14 @@ def test_the_tails_are_named_as_the_netlist_names_them(tmp_path):
 
 
 @pytest.mark.parametrize("mode", [0, 1])
-def test_the_transient_runs_on_short_paths_and_the_sweeps_on_open_ones(tmp_path, mode):
+def test_the_transient_runs_on_short_paths_after_the_sweep(tmp_path, mode):
     netlist = tmp_path / "cells.spice"
     netlist.write_text("")
     lines = char.integrators_deck("header.spice", netlist, mode).splitlines()
     tran = next(n for n, line in enumerate(lines) if line.startswith("tran "))
     sweeps = [n for n, line in enumerate(lines) if line.startswith("ac ")]
-    assert sweeps[0] < tran < sweeps[1]
-    assert "alter lsp1 = 1" in lines[sweeps[0]:tran] and "alter lcm2 = 1e12" in lines[tran:sweeps[1]]
+    assert sweeps == [sweeps[0]] and sweeps[0] < tran
+    assert "alter lsp1 = 1" in lines[sweeps[0]:tran]
     stop = float(lines[tran].split()[2])
     assert stop == pytest.approx(char.STEP_AT + 3 * char.WINDOW[mode])
 
