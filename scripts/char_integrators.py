@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 import numpy as np
+from scipy.optimize import least_squares
 
 from scripts.comp_bench import simulate
 from scripts.merge_fingers import joined_lines
@@ -25,11 +26,13 @@ OVERDRIVE = -0.6                    # int2's references in the saturating step, 
 STEP_AT = 0.5e-9
 EDGE = 0.1e-9
 DELAY_HZ = 1e6
+ZOUT_BAND = (1e6, 1e9)
+FIT_LIMIT = 0.2                     # the output impedance's fit, largest relative error
 CM_NODES = ("x1", "xint1.sum", "x2", "xint2.sum")
 CM_LIMIT = 0.02
 BIAS_DROP = {0: (0.42, 0.425), 1: (0.52, 0.52)}          # VDD less IB1 and IB2 at typical, narrow and wide
 TAILS = (0.49, 0.53, 0.63, 0.63, 0.65, 0.69, 0.73, 0.77)   # comparator tails in reset at typical
-DATA = ("ac_phase2.txt", "tran.txt")
+DATA = ("ac_phase2.txt", "tran.txt", "zout.txt")
 
 
 class CharError(Exception):
@@ -246,7 +249,7 @@ def integrators_deck(header, netlist, mode):
     window = WINDOW[mode]
     overdrive_at = STEP_AT + 2 * window
     paths = [f"l{path}{index}" for index in (1, 2) for path in ("sp", "sn", "cm")]
-    lines = ["* integrator OTAs: gain, settling, slewing and swing",
+    lines = ["* integrator OTAs: gain, settling, slewing, swing and output impedance",
              f".include {header}", f".include {netlist}", f".include {INTEGRATOR}", f".include {QUANTIZER}",
              "",
              "* SUPPLIES AND BIAS",
@@ -264,15 +267,23 @@ def integrators_deck(header, netlist, mode):
              "",
              "* INTEGRATORS AND LOADS",
              *integrator(1), *integrator(2),
-             "xquant x2p x2n qrefp qrefn off " + " ".join(f"dp{k}" for k in range(8)) + " "
+             # The quantizer's input current is read, so that its admittance can be taken out of
+             # int2's output impedance: the thresholds' bench adds the quantizer itself.
+             "vsensep x2p x2pq 0", "vsensen x2n x2nq 0",
+             "xquant x2pq x2nq qrefp qrefn off " + " ".join(f"dp{k}" for k in range(8)) + " "
              + " ".join(f"dn{k}" for k in range(8)) + " vdda 0 vddd 0 quantizer",
+             # int2's output impedance for the kick of the comparators, per side: the kick
+             # charges both inputs alike, but the common mode is held by the slower CMFB
+             # loop and the differential by the main loop, and one side's fit of both
+             # together came out with no inductive part (an error of 50 to 85%).
+             "izp 0 x2p dc 0 ac 0", "izn 0 x2n dc 0 ac 0 180",
              "",
              "* STARTING POINTS",
              ".nodeset " + " ".join(f"v(d{side}{k})=0" for side in "pn" for k in range(8)),
              *bias_nodesets(mode),
              *tail_nodesets(netlist),
              "",
-             # A floating net of the drawn core, held only by 1e15 ohm, made an operating point
+             # A floating net of the drawn core, held only by 1e15 ohm, made the phase 1 operating point
              # of a mismatch sample singular, and gmin stepping then took 2,300 iterations.
              ".options rshunt=1e12 klu method=gear noopiter=0 itl1=200 keepopinfo acct",
              ".control",
@@ -285,6 +296,15 @@ def integrators_deck(header, netlist, mode):
              *[f"alter {path} = 1" for path in paths],
              f"tran 0.1n {overdrive_at + window:.6g} 0 {window / 25:.6g}",
              "wrdata tran.txt v(x1p)-v(x1n) v(x2p)-v(x2n)",
+             "",
+             "* PHASE 1",
+             "let on = op1.v(vddd)", "alter vp1 dc = $&on", "alter vp1b dc = 0", "alter vp2 dc = 0", "alter vp2b dc = $&on",
+             *[f"alter @vr{index}{side}[acmag] = 0" for index in (1, 2) for side in "pn"],
+             "alter @izp[acmag] = 1", "alter @izn[acmag] = 1",
+             *[f"alter {path} = 1e12" for path in paths],
+             f"ac dec 10 {ZOUT_BAND[0]:g} {ZOUT_BAND[1]:g}",
+             *operating_point_checks("op2"),
+             "wrdata zout.txt v(x2p) i(vsensep)",
              "rusage all", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -368,9 +388,40 @@ def step_figures(data, mode):
     return result
 
 
+def output_impedance(data):
+    """int2's output impedance per side in phase 1, with the quantizer's admittance taken out,
+    fitted as (R1 + j w L) in parallel with R2 and C: the closed loop's resistance rising to the
+    open loop's, and the output node's capacitance. The columns hold frequency, then the
+    voltage at x2p and the current into the quantizer, real and imaginary, for 1 A in and out
+    of x2p and x2n. Returns the four elements and the largest relative error of the fit."""
+    omega = 2 * math.pi * data[:, 0]
+    volts = data[:, 1] + 1j * data[:, 2]
+    admittance = 1 / volts - (data[:, 3] + 1j * data[:, 4]) / volts
+    impedance = 1 / admittance
+
+    def model(logs):
+        r1, inductance, r2, capacitance = np.exp(logs)
+        return 1 / (1 / (r1 + 1j * omega * inductance) + 1 / r2 + 1j * omega * capacitance)
+
+    def residual(logs):
+        error = (model(logs) - impedance) / abs(impedance)
+        return np.concatenate([error.real, error.imag])
+
+    low = abs(impedance[0])
+    start = np.log([low, low / (2 * math.pi * 20e6), 4 * low, 0.3e-12])
+    fitted = least_squares(residual, start)
+    r1, inductance, r2, capacitance = np.exp(fitted.x)
+    error = float(max(abs(model(fitted.x) - impedance) / abs(impedance)))
+    if not fitted.success or error > FIT_LIMIT:
+        raise CharError(f"int2's output impedance fits (R1 + jwL) || R2 || C only to {100 * error:.0f}%")
+    return {"zout_r1_ohm": r1, "zout_l_h": inductance, "zout_r2_ohm": r2, "zout_c_f": capacitance,
+            "zout_fit_err": error}
+
+
 def operating_points(text):
     """Checks the operating points from the log: every output and summing-node common mode
-    within 20 mV of VCM, and int2's bottom plates on VREFP, as in phase 2."""
+    within 20 mV of VCM, and int2's bottom plates on VREFP in phase 2 (op1) and on its input
+    in phase 1 (op2)."""
     modes, plates = {}, {}
     for line in text.splitlines():
         words = line.split()
@@ -381,13 +432,14 @@ def operating_points(text):
                 plates[words[1]] = float(words[2])
         except ValueError:
             raise CharError(f"garbled line: {line.strip()}") from None
-    if len(modes) != len(CM_NODES) or sorted(plates) != ["op1"]:
+    if len(modes) != 2 * len(CM_NODES) or sorted(plates) != ["op1", "op2"]:
         raise CharError("the log lacks the operating-point checks")
     for (plot, node), offset in modes.items():
         if abs(offset) > CM_LIMIT:
             raise CharError(f"the common mode of {node} in {plot} is {offset * 1e3:.1f} mV from VCM")
-    if abs(plates["op1"] - VREFP) > 0.01:
-        raise CharError(f"int2's bottom plate is at {plates['op1']:.3f} V, so not in phase 2")
+    for plot, expected, phase in (("op1", VREFP, 2), ("op2", VCM, 1)):
+        if abs(plates[plot] - expected) > 0.01:
+            raise CharError(f"int2's bottom plate is at {plates[plot]:.3f} V in {plot}, so not in phase {phase}")
 
 
 def integrators(header, netlist, mode, folder):
@@ -399,6 +451,7 @@ def integrators(header, netlist, mode, folder):
     operating_points(run(path, DATA))
     result = gain_and_delay(table(folder / "ac_phase2.txt", 9))
     result.update(step_figures(table(folder / "tran.txt", 3), mode))
+    result.update(output_impedance(table(folder / "zout.txt", 5)))
     return result
 
 

@@ -7,11 +7,7 @@ from scripts.comp_bench import PERIOD, TAPS, VREFN, VREFP, BenchError, simulate,
 
 ROOT = Path(__file__).resolve().parents[1]
 QUANTIZER = ROOT / "cells" / "quantizer.spice"
-INTEGRATOR = ROOT / "cells" / "integrator.spice"
-VCM = 0.6
-IREF = "5u"
 REFERENCE_OHMS = 10     # reference buffers
-INPUT_WIRE = "25f"      # int2 to the 16 comparator inputs, as in adc_core
 STROBE_WIRE = "40f"
 CLOCK_OHMS = 50
 CLOCK_EDGE = 0.3e-9
@@ -25,11 +21,10 @@ FIRST_STEPS = (0.032, 0.016, 0.008, 0.004, 0.002, 0.001)
 STEPS = (0.016, 0.008, 0.004, 0.002, 0.001)
 RESOLUTION = STEPS[-1]
 
-# Steps are made early in phase 2, once the comparators have reset and every latch holds,
-# so that int2 has the rest of the phase to follow them.
-STEP_DELAY = 3e-9       # after the falling CLK edge
+# Steps are made in phase 2, once the comparators have reset and every latch holds.
+STEP_DELAY = 6e-9       # after the falling CLK edge
 STEP_RAMP = 1e-9
-STEP_TOP = 4e-9
+STEP_TOP = 8e-9
 STATE_FARAD = 1e-12
 READ_BEFORE = 1e-9      # level read before the rising CLK edge, decision before the falling one
 
@@ -37,20 +32,12 @@ READ_BEFORE = 1e-9      # level read before the rising CLK edge, decision before
 # 0.55 mV, with 2.4 times fewer Newton iterations. The harness's chgtol of 0.3 pC moved
 # thresholds by up to 10 mV and made the decisions non-monotonic. trtol 20 saved a third
 # of the iterations and moved two thresholds by 0.75 mV.
-OPTIONS = "acct klu method=gear reltol=1e-3 noopiter=0 itl1=200 rshunt=1e12"
+OPTIONS = "acct klu method=gear reltol=1e-3"
 MAX_STEP = 10e-9
 GUIDE_LEAD = 2e-9
 
-# int2 holds the flash inputs as in phase 1. In each phase 2 a bench current into its summing
-# nodes and its common-mode control node brings x2p and x2n to the searched levels, and stops
-# 3 ns before the strobe, so that int2 alone restores each kick.
-SERVO_SIEMENS = 50e-6   # about 4 ns against Cf2 and the CMFB capacitors
-SERVO_START = 1e-9      # after the falling CLK edge
-SERVO_STOP = 3e-9       # before the rising CLK edge
-SERVO_EDGE = 0.5e-9
-DC_PATH_OHMS = 1e9      # operating point only: 0.7 ms against the summing nodes, so open over the run
-
-WAVES = ["v(vddd)", "v(x2p)", "v(x2n)"] + [f"v(dp{k})" for k in range(8)] + [f"v(dn{k})" for k in range(8)] \
+TRIAL_SOURCE = {"zout_r1_ohm": 580.0, "zout_l_h": 7.6e-6, "zout_r2_ohm": 1900.0, "zout_c_f": 0.35e-12}
+WAVES = ["v(vddd)", "v(levelp)", "v(leveln)"] + [f"v(dp{k})" for k in range(8)] + [f"v(dn{k})" for k in range(8)] \
     + [f"v(xq.t{k})" for k in range(8)]
 
 
@@ -110,36 +97,17 @@ def base_points(period, mirrored):
 
 # DECK
 
-def driver_lines(mode, period):
-    """int2 from cells/integrator.spice held in phase 1 with its bias, driving x2p and x2n.
-
-    The operating point puts each output at its first searched level through DC paths of
-    1 Gohm, as benches/stab.sp does through 1 TH: the summing nodes from the outputs' error,
-    the CMFB node from their common-mode error. Over the run these paths are open."""
-    on, off = "on", "off"
-    gates = [off, on, on, off, on, off, off, on, off, on]    # RST RSTB P1 P1B P1A P1AB P2 P2B P2A P2AB
-    dac = [off] * 8 + [on] * 8 + [off] * 8 + [on] * 8       # HI HIB LO LOB, all open in phase 1
-    lines = ["VON on vssd {vddd}", "VOFF off vssd 0",
-             f"VMODE modepin vssa {{{mode}*vdd}}", "VBENCH vbench 0 {vdd}", f"IREF vbench iref {IREF}",
-             "XBIAS iref modepin ib1 ib2 vdda vssa bias",
-             f"VCM vcm_source vssa {VCM}", f"RCM vcm_source vcm {REFERENCE_OHMS}",
-             "RX1P vcm x1p 1k", "RX1N vcm x1n 1k",
-             "XI2 x1p x1n x2p x2n refp refn vcm ib2 " + " ".join(gates + dac) + " vdda vssa int2",
-             f"XWP x2p vssa cparasitic C={INPUT_WIRE}", f"XWN x2n vssa cparasitic C={INPUT_WIRE}",
-             "BDCP dcp vssa v = v(vcm) + (v(x2n) - v(leveln) - v(x2p) + v(levelp))/2",
-             "BDCN dcn vssa v = v(vcm) + (v(x2p) - v(levelp) - v(x2n) + v(leveln))/2",
-             "BDCM dcm vssa v = v(xi2.xota.vr) + (v(x2p) - v(levelp) + v(x2n) - v(leveln))/2",
-             f"RDCP dcp xi2.sump {DC_PATH_OHMS:.3g}", f"RDCN dcn xi2.sumn {DC_PATH_OHMS:.3g}",
-             f"RDCM dcm xi2.xota.cmc {DC_PATH_OHMS:.3g}"]
-    # SERVO
-    # A charge into SUMN lowers OUTP, and one into the CMFB node lowers both outputs.
-    first = FIRST_EDGE + period / 2 + SERVO_START
-    width = period / 2 - SERVO_START - SERVO_STOP - 2 * SERVO_EDGE
-    lines += [f"VSERVO servo 0 pulse(0 1 {first:.6g} {SERVO_EDGE:.3g} {SERVO_EDGE:.3g} {width:.6g} {period:.6g})",
-              f"BSERVOP vssa xi2.sumn i = {SERVO_SIEMENS:.3g}*v(servo)*(v(x2p) - v(levelp))",
-              f"BSERVON vssa xi2.sump i = {SERVO_SIEMENS:.3g}*v(servo)*(v(x2n) - v(leveln))",
-              f"BSERVOM vssa xi2.xota.cmc i = {SERVO_SIEMENS:.3g}*v(servo)*(v(x2p) + v(x2n) - v(levelp) - v(leveln))/2"]
-    return lines
+def source_lines(side, source):
+    """int2's output impedance in phase 1 between the ideal level and the flash input: R1 in
+    series with L, in parallel with R2, and C to ground, which holds the wire to the flashes."""
+    try:
+        r1, inductance, r2, capacitance = (float(source[key]) for key in ("zout_r1_ohm", "zout_l_h", "zout_r2_ohm", "zout_c_f"))
+    except (KeyError, TypeError, ValueError):
+        raise CharError(f"the source needs zout_r1_ohm, zout_l_h, zout_r2_ohm and zout_c_f: {source}") from None
+    if not (0 < r1 < r2 < 1e6 and 0 < inductance < 1e-3 and 0 < capacitance < 1e-11):
+        raise CharError(f"the source is out of range: R1 = {r1:g}, L = {inductance:g}, R2 = {r2:g}, C = {capacitance:g}")
+    return [f"RA{side} level{side} mid{side} {r1:.6g}", f"LA{side} mid{side} x2{side} {inductance:.6g}",
+            f"RB{side} level{side} x2{side} {r2:.6g}", f"CS{side} x2{side} vssa {capacitance:.6g}"]
 
 
 def search_lines(side, period):
@@ -157,14 +125,14 @@ def search_lines(side, period):
     return lines
 
 
-def deck(header, netlist, mode):
+def deck(header, netlist, mode, source):
     period = PERIOD[mode]
     strobes = len(plan()) + 1
     stop = edge(strobes - 1, period) + period / 2
     ports = ("x2p x2n refp refn stb " + " ".join(f"dp{k}" for k in range(8)) + " "
              + " ".join(f"dn{k}" for k in range(8)) + " vdda vssa vddd vssd")
-    lines = ["* flash thresholds under a train of strobes, with int2 holding the inputs as in phase 1",
-             f".include {header}", f".include {netlist}", f".include {QUANTIZER}", f".include {INTEGRATOR}",
+    lines = ["* flash thresholds under a train of strobes, each input driven as int2 drives it",
+             f".include {header}", f".include {netlist}", f".include {QUANTIZER}",
              "VSSA vssa 0 0", "VSSD vssd 0 0", "VDDA vdda 0 {vdd}", "VDDD vddd 0 {vddd}",
              f"VREFP refp_source vssa {VREFP}", f"RREFP refp_source refp {REFERENCE_OHMS}",
              f"VREFN refn_source vssa {VREFN}", f"RREFN refn_source refn {REFERENCE_OHMS}",
@@ -183,14 +151,10 @@ def deck(header, netlist, mode):
              f"{GUIDE_LEAD / 4:.3g} {period:.6g})", "RGUIDE guide 0 1k"]
     lines += [f"VG{k} g{k} 0 {pwl(gate_points(k, period))}" for k in range(8)]
     for side in "pn":
-        lines += search_lines(side, period)
-    lines += driver_lines(mode, period)
+        lines += search_lines(side, period) + source_lines(side, source)
     # Every SR latch holds either state at the operating point, which leaves them at the
     # metastable midpoint unless they are set.
     lines.append(".ic " + " ".join(f"v(d{side}{k})=0" for side in "pn" for k in range(8)))
-    # int2's bias and OTA nodes near their typical values, as in benches/stab.sp
-    lines += [".nodeset v(x2p)=0.6 v(x2n)=0.6 v(xi2.sump)=0.6 v(xi2.sumn)=0.6 v(xi2.xota.cmc)=0.33 v(iref)=0.53",
-              "+ v(ib2)={vdd-0.54} v(xi2.xota.g)={vdd-0.53} v(xi2.xota.vbn)=0.39 v(xi2.xota.vr)=0.35 v(xi2.xota.tail)=0.19"]
     lines += [f".options {OPTIONS}", ".control",
               "save " + " ".join(WAVES),
               f"tran 0.1n {stop:.6g} 0 {MAX_STEP:.3g}",
@@ -241,7 +205,7 @@ def trials(times, values, period):
         level_at = edge(strobe, period) - READ_BEFORE
         decided_at = edge(strobe, period) + period / 2 - READ_BEFORE
         for side, k in (("p", tap), ("n", 7 - tap)):
-            found[side, k].append((sample(times, values[f"v(x2{side})"], level_at),
+            found[side, k].append((sample(times, values[f"v(level{side})"], level_at),
                                    sample(times, values[f"v(d{side}{k})"], decided_at)))
     return found
 
@@ -254,9 +218,9 @@ def results(times, values, period):
     for tap in range(8):
         for side, k in (("p", tap), ("n", 7 - tap)):
             try:
-                # int2 follows each step to within a few percent before the strobe, so the
-                # last bracket may exceed a step by a little.
-                found[side, k] = threshold(decisions[side, k], half, RESOLUTION * 1.1)
+                # The steps come from an integrated current, so the last bracket may exceed a
+                # step by a little.
+                found[side, k] = threshold(decisions[side, k], half, RESOLUTION * 1.02)
             except BenchError as error:
                 raise CharError(f"flash x{side}, comparator {k}: {error}") from None
     return {"thp": [found["p", k] for k in range(8)], "thn": [found["n", k] for k in range(8)],
@@ -265,13 +229,13 @@ def results(times, values, period):
 
 # RUN
 
-def thresholds(header, netlist, mode, folder):
-    """thp and thn, each comparator's threshold in V at the level that int2 holds, and the taps in V."""
+def thresholds(header, netlist, mode, folder, source):
+    """thp and thn, each comparator's threshold in V at the ideal level behind the source, and the taps in V."""
     if mode not in PERIOD:
         raise CharError(f"no mode {mode}")
     folder = Path(folder).resolve()
     path = folder / "thresholds.sp"
-    path.write_text(deck(header, netlist, mode))
+    path.write_text(deck(header, netlist, mode, source))
     waves = folder / "waves.txt"
     waves.unlink(missing_ok=True)
     text, trouble = simulate(path)
@@ -285,7 +249,7 @@ def main():
     try:
         mode = int(float(os.environ.get("SIGNOFF_MODE", "1")))
         found = thresholds(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], mode,
-                           Path(os.environ["SIGNOFF_DIR"]))
+                           Path(os.environ["SIGNOFF_DIR"]), TRIAL_SOURCE)
     except (CharError, KeyError, OSError, ValueError) as error:
         print(f"char thresholds: {error}", file=sys.stderr)
         return 1

@@ -58,7 +58,8 @@ def model_parameters(header, netlist, mode, folder, caps):
         path.mkdir(parents=True, exist_ok=True)
     try:
         integrators = char_integrators.integrators(header, netlist, mode, folders[0])
-        thresholds = char_thresholds.thresholds(header, netlist, mode, folders[1])
+        source = {key: integrators[key] for key in ("zout_r1_ohm", "zout_l_h", "zout_r2_ohm", "zout_c_f")}
+        thresholds = char_thresholds.thresholds(header, netlist, mode, folders[1], source)
         return loop_model.parameters(caps, integrators, thresholds, mode)
     except (char_integrators.CharError, char_thresholds.CharError, loop_model.ModelError) as error:
         raise CharacterisationError(str(error)) from None

@@ -193,11 +193,49 @@ def test_an_integrator_that_does_not_move_fails():
         char.step_figures(data, 1)
 
 
+# OUTPUT IMPEDANCE
+
+def impedance_table(r1, inductance, r2, capacitance, quantizer_farad):
+    """The sweep's columns for a known int2 and a quantizer of a known capacitance, 1 A in."""
+    frequency = np.logspace(6, 9, 31)
+    omega = 2 * math.pi * frequency
+    int2 = 1 / (1 / (r1 + 1j * omega * inductance) + 1 / r2 + 1j * omega * capacitance)
+    volts = 1 / (1 / int2 + 1j * omega * quantizer_farad)
+    current = 1j * omega * quantizer_farad * volts
+    return np.column_stack([frequency, volts.real, volts.imag, current.real, current.imag])
+
+
+def test_a_known_output_impedance_is_recovered_without_the_quantizer():
+    found = char.output_impedance(impedance_table(600.0, 8e-6, 2000.0, 0.25e-12, 0.2e-12))
+    assert found["zout_r1_ohm"] == pytest.approx(600.0, rel=1e-4)
+    assert found["zout_l_h"] == pytest.approx(8e-6, rel=1e-4)
+    assert found["zout_r2_ohm"] == pytest.approx(2000.0, rel=1e-4)
+    assert found["zout_c_f"] == pytest.approx(0.25e-12, rel=1e-4)
+    assert found["zout_fit_err"] < 1e-6
+
+
+def test_an_impedance_of_another_shape_fails():
+    data = impedance_table(600.0, 8e-6, 2000.0, 0.25e-12, 0.0)
+    data[:, 1], data[:, 2] = 500.0, 0.0
+    data[15:, 1] = 5.0
+    with pytest.raises(CharError, match="fits"):
+        char.output_impedance(data)
+
+
+def test_figures_of_the_typical_impedance():
+    found = char.output_impedance(char.table(CASES / "zout.txt", 5))
+    assert found["zout_r1_ohm"] == pytest.approx(580.77, rel=1e-3)
+    assert found["zout_l_h"] == pytest.approx(7.5189e-6, rel=1e-3)
+    assert found["zout_r2_ohm"] == pytest.approx(1928.5, rel=1e-3)
+    assert found["zout_c_f"] == pytest.approx(2.6478e-13, rel=1e-3)
+    assert found["zout_fit_err"] < 0.05
+
+
 # OPERATING POINT AND RUNS
 
-def checks(offsets, plate=0.8):
-    lines = [f"cm op1 {node} {offset}" for node, offset in zip(char.CM_NODES, offsets)]
-    return "\n".join(lines + [f"plate op1 {plate}"]) + "\n"
+def checks(offsets, plates=(0.8, 0.6)):
+    lines = [f"cm {plot} {node} {offset}" for plot in ("op1", "op2") for node, offset in zip(char.CM_NODES, offsets)]
+    return "\n".join(lines + [f"plate op{n} {volts}" for n, volts in enumerate(plates, 1)]) + "\n"
 
 
 def test_operating_points_near_vcm_pass():
@@ -209,9 +247,9 @@ def test_a_common_mode_off_vcm_fails():
         char.operating_points(checks([0.006, 0, -0.025, 0]))
 
 
-def test_phase_2_that_did_not_take_fails():
-    with pytest.raises(CharError, match="not in phase 2"):
-        char.operating_points(checks([0, 0, 0, 0], plate=0.6))
+def test_phase_1_that_did_not_take_fails():
+    with pytest.raises(CharError, match="not in phase 1"):
+        char.operating_points(checks([0, 0, 0, 0], plates=(0.8, 0.8)))
 
 
 def test_missing_operating_point_checks_fail():
@@ -237,14 +275,14 @@ def test_the_tails_are_named_as_the_netlist_names_them(tmp_path):
 
 
 @pytest.mark.parametrize("mode", [0, 1])
-def test_the_transient_runs_on_short_paths_after_the_sweep(tmp_path, mode):
+def test_the_transient_runs_on_short_paths_and_the_sweeps_on_open_ones(tmp_path, mode):
     netlist = tmp_path / "cells.spice"
     netlist.write_text("")
     lines = char.integrators_deck("header.spice", netlist, mode).splitlines()
     tran = next(n for n, line in enumerate(lines) if line.startswith("tran "))
     sweeps = [n for n, line in enumerate(lines) if line.startswith("ac ")]
-    assert sweeps == [sweeps[0]] and sweeps[0] < tran
-    assert "alter lsp1 = 1" in lines[sweeps[0]:tran]
+    assert sweeps[0] < tran < sweeps[1]
+    assert "alter lsp1 = 1" in lines[sweeps[0]:tran] and "alter lcm2 = 1e12" in lines[tran:sweeps[1]]
     stop = float(lines[tran].split()[2])
     assert stop == pytest.approx(char.STEP_AT + 3 * char.WINDOW[mode])
 

@@ -108,19 +108,18 @@ def test_deck_drives_both_inputs_through_the_source():
     text = char.deck("header.spice", "cells.spice", 1, char.TRIAL_SOURCE)
     lines = text.splitlines()
     for side in "pn":
-        assert f"RS{side} level{side} x2{side} 500" in lines
-        assert f"LS{side} level{side} x2{side} 2e-06" in lines
-        assert f"CS{side} x2{side} vssa 3e-13" in lines
-        assert f"XW{side} x2{side} vssa cparasitic C=25f" in lines
+        assert f"RA{side} level{side} mid{side} 580" in lines
+        assert f"LA{side} mid{side} x2{side} 7.6e-06" in lines
+        assert f"RB{side} level{side} x2{side} 1900" in lines
+        assert f"CS{side} x2{side} vssa 3.5e-13" in lines
     assert "XSTB stb clk vddd vssd sg13g2_buf_4" in lines
     assert "XWSTB stb vssd cparasitic C=40f" in lines
     assert sum(line.startswith(".ic ") for line in lines) == 1
     assert "tanh(8*(1 - 2*v(dn0)/v(vddd)))" in text and "tanh(8*(1 - 2*v(dp7)/v(vddd)))" in text
 
 
-@pytest.mark.parametrize("source", [{}, {"zout_g_s": 0, "zout_l_h": 2e-6, "zout_c_f": 0.3e-12},
-                                    {"zout_g_s": 2e-3, "zout_l_h": -1, "zout_c_f": 0.3e-12},
-                                    {"zout_g_s": "x", "zout_l_h": 2e-6, "zout_c_f": 0.3e-12}])
+@pytest.mark.parametrize("source", [{}, char.TRIAL_SOURCE | {"zout_r1_ohm": 0}, char.TRIAL_SOURCE | {"zout_l_h": -1},
+                                    char.TRIAL_SOURCE | {"zout_r2_ohm": 100.0}, char.TRIAL_SOURCE | {"zout_c_f": "x"}])
 def test_bad_source(source):
     with pytest.raises(char.CharError):
         char.deck("header.spice", "cells.spice", 1, source)
