@@ -13,12 +13,14 @@ CLOCK_OHMS = 50
 CLOCK_EDGE = 0.3e-9
 FIRST_EDGE = 2e-9       # CLK rises here for the conditioning strobe
 
-# The first tap of each flash is searched over +-63 mV, and every later tap over +-31 mV
-# around the threshold of the tap searched before it, since neighbours differed by up to
-# 17 mV at the top taps. After its last decision the level moves half a step to the middle
-# of the final bracket, where the next tap starts.
-FIRST_STEPS = (0.032, 0.016, 0.008, 0.004, 0.002, 0.001)
-STEPS = (0.016, 0.008, 0.004, 0.002, 0.001)
+# The first tap searched is searched over +-124 mV, and every later one over +-60 mV around
+# the threshold of the tap searched before it. Behind int2's impedance the top threshold sat
+# more than 63 mV above its tap at typical. The searches end in a 4 mV bracket, whose middle
+# is within 2 mV of the threshold; the loop shapes a threshold error of that size out of the
+# band. After its last decision the level moves half a step to the middle of the final
+# bracket, where the next tap starts.
+FIRST_STEPS = (0.064, 0.032, 0.016, 0.008, 0.004)
+STEPS = (0.032, 0.016, 0.008, 0.004)
 RESOLUTION = STEPS[-1]
 
 # Steps are made in phase 2, once the comparators have reset and every latch holds.
@@ -47,13 +49,16 @@ class CharError(Exception):
 
 # SCHEDULE
 
-def plan():
+ALL_TAPS = tuple(range(8))
+
+
+def plan(taps=ALL_TAPS):
     """The tap that flash xp searches at each strobe after the conditioning one, and the step after it.
 
     Flash xn searches tap 7 - k at the same strobe."""
     found = []
-    for k in range(8):
-        steps = FIRST_STEPS if k == 0 else STEPS
+    for n, k in enumerate(taps):
+        steps = FIRST_STEPS if n == 0 else STEPS
         found += [(k, step) for step in steps] + [(k, RESOLUTION / 2)]
     return found
 
@@ -73,10 +78,10 @@ def pwl(points):
     return "pwl(" + " ".join(f"{time:.12g} {value:.9g}" for time, value in points) + ")"
 
 
-def gate_points(k, period):
+def gate_points(k, period, taps=ALL_TAPS):
     """Trapezoids whose area is each step that follows a decision of tap k, in V s."""
     points = [(0, 0)]
-    for strobe, (tap, step) in enumerate(plan(), 1):
+    for strobe, (tap, step) in enumerate(plan(taps), 1):
         if tap == k:
             start = window(strobe, period)
             points += [(start, 0), (start + STEP_RAMP, step), (start + STEP_RAMP + STEP_TOP, step),
@@ -84,14 +89,14 @@ def gate_points(k, period):
     return points
 
 
-def base_points(period, mirrored):
+def base_points(period, mirrored, taps=ALL_TAPS):
     """Nominal tap of the comparator searched at each strobe, moved in the phase 2 before the search."""
-    taps = [7 - tap if mirrored else tap for tap, _ in plan()]
-    points = [(0, TAPS[taps[0]])]
-    for strobe in range(1, len(taps)):
-        if taps[strobe] != taps[strobe - 1]:
+    searched = [7 - tap if mirrored else tap for tap, _ in plan(taps)]
+    points = [(0, TAPS[searched[0]])]
+    for strobe in range(1, len(searched)):
+        if searched[strobe] != searched[strobe - 1]:
             start = window(strobe, period)
-            points += [(start, TAPS[taps[strobe - 1]]), (start + 2 * STEP_RAMP + STEP_TOP, TAPS[taps[strobe]])]
+            points += [(start, TAPS[searched[strobe - 1]]), (start + 2 * STEP_RAMP + STEP_TOP, TAPS[searched[strobe]])]
     return points
 
 
@@ -110,24 +115,24 @@ def source_lines(side, source):
             f"RB{side} level{side} x2{side} {r2:.6g}", f"CS{side} x2{side} vssa {capacitance:.6g}"]
 
 
-def search_lines(side, period):
+def search_lines(side, period, taps=ALL_TAPS):
     """The ideal level of one flash input: its base tap plus a state that each decision steps."""
     mirrored = side == "n"
-    lines = [f"VBASE{side} base{side} vssa {pwl(base_points(period, mirrored))}",
+    lines = [f"VBASE{side} base{side} vssa {pwl(base_points(period, mirrored, taps))}",
              f"CSTATE{side} state{side} vssa {STATE_FARAD:.3g}", f"RSTATE{side} state{side} vssa 1e12"]
     # Each gate trapezoid carries its step as area, so the state moves by one step, down
     # where the comparator decided 1 and up where it decided 0. The sign saturates, so that
     # a latch output some tens of mV off its rail still makes a whole step.
-    terms = [f"v(g{k})*tanh(8*(1 - 2*v(d{side}{7 - k if mirrored else k})/v(vddd)))" for k in range(8)]
+    terms = [f"v(g{k})*tanh(8*(1 - 2*v(d{side}{7 - k if mirrored else k})/v(vddd)))" for k in taps]
     lines.append(f"BSTATE{side} vssa state{side} i = {STATE_FARAD / (STEP_RAMP + STEP_TOP):.9g}*("
                  + " + ".join(terms) + ")")
     lines.append(f"BLEVEL{side} level{side} vssa v = v(base{side}) + v(state{side})")
     return lines
 
 
-def deck(header, netlist, mode, source):
+def deck(header, netlist, mode, source, taps=ALL_TAPS):
     period = PERIOD[mode]
-    strobes = len(plan()) + 1
+    strobes = len(plan(taps)) + 1
     stop = edge(strobes - 1, period) + period / 2
     ports = ("x2p x2n refp refn stb " + " ".join(f"dp{k}" for k in range(8)) + " "
              + " ".join(f"dn{k}" for k in range(8)) + " vdda vssa vddd vssd")
@@ -149,9 +154,9 @@ def deck(header, netlist, mode, source):
              # edge with a 7 ns step stopped there with "timestep too small".
              f"VGUIDE guide 0 pulse(0 1 {FIRST_EDGE - GUIDE_LEAD:.6g} {GUIDE_LEAD / 4:.3g} {GUIDE_LEAD / 4:.3g} "
              f"{GUIDE_LEAD / 4:.3g} {period:.6g})", "RGUIDE guide 0 1k"]
-    lines += [f"VG{k} g{k} 0 {pwl(gate_points(k, period))}" for k in range(8)]
+    lines += [f"VG{k} g{k} 0 {pwl(gate_points(k, period, taps))}" for k in taps]
     for side in "pn":
-        lines += search_lines(side, period) + source_lines(side, source)
+        lines += search_lines(side, period, taps) + source_lines(side, source)
     # Every SR latch holds either state at the operating point, which leaves them at the
     # metastable midpoint unless they are set.
     lines.append(".ic " + " ".join(f"v(d{side}{k})=0" for side in "pn" for k in range(8)))
@@ -198,10 +203,10 @@ def sample(times, wave, at):
     return wave[n - 1] + (wave[n] - wave[n - 1]) * (at - earlier) / (later - earlier)
 
 
-def trials(times, values, period):
+def trials(times, values, period, taps=ALL_TAPS):
     """(level, decision volts) of every decision, by flash and comparator."""
     found = {(side, k): [] for side in "pn" for k in range(8)}
-    for strobe, (tap, _) in enumerate(plan(), 1):
+    for strobe, (tap, _) in enumerate(plan(taps), 1):
         level_at = edge(strobe, period) - READ_BEFORE
         decided_at = edge(strobe, period) + period / 2 - READ_BEFORE
         for side, k in (("p", tap), ("n", 7 - tap)):
@@ -210,12 +215,13 @@ def trials(times, values, period):
     return found
 
 
-def results(times, values, period):
+def results(times, values, period, taps=ALL_TAPS):
+    """The thresholds found, None for a comparator not searched, and the taps."""
     half = values["v(vddd)"][0] / 2
-    decisions = trials(times, values, period)
-    found = {}
+    decisions = trials(times, values, period, taps)
+    found = {(side, k): None for side in "pn" for k in range(8)}
     # in search order, so that a search that ran out of range is named before those it misled
-    for tap in range(8):
+    for tap in taps:
         for side, k in (("p", tap), ("n", 7 - tap)):
             try:
                 # The steps come from an integrated current, so the last bracket may exceed a
@@ -229,20 +235,25 @@ def results(times, values, period):
 
 # RUN
 
-def thresholds(header, netlist, mode, folder, source):
-    """thp and thn, each comparator's threshold in V at the ideal level behind the source, and the taps in V."""
+def thresholds(header, netlist, mode, folder, source, taps=ALL_TAPS):
+    """thp and thn, each comparator's threshold in V at the ideal level behind the source, and the taps in V.
+
+    Flash xp searches the taps given, in their order, and xn the taps 7 - k; the comparators
+    of the others are None."""
     if mode not in PERIOD:
         raise CharError(f"no mode {mode}")
+    if not taps or len(set(taps)) != len(taps) or not set(taps) <= set(ALL_TAPS):
+        raise CharError(f"no search of taps {taps}")
     folder = Path(folder).resolve()
     path = folder / "thresholds.sp"
-    path.write_text(deck(header, netlist, mode, source))
+    path.write_text(deck(header, netlist, mode, source, taps))
     waves = folder / "waves.txt"
     waves.unlink(missing_ok=True)
     text, trouble = simulate(path)
     if trouble:
         raise CharError(trouble)
     times, values = read_waves(waves)
-    return results(times, values, PERIOD[mode])
+    return results(times, values, PERIOD[mode], taps)
 
 
 def main():

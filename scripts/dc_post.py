@@ -15,6 +15,13 @@ COUNT = 96
 CYCLES = 132            # as benches/dc.sp runs
 FIRST_CYCLES = 3        # phases 2 compared from reset release, before an error of x1 ramps x2
 BEFORE_EDGE = 1e-9      # a transistor output is read this long before the rising edge that ends phase 2
+VCM = 0.6
+TAPS = [0.425 + 0.05 * k for k in range(8)]
+STEP = 0.05
+# A comparator that was not searched sits within about 30 mV of the mean offset of those that
+# were on its flash, except the top one, which sits higher still and so further from the
+# fixed point of every DC input.
+GUARD_VOLTS = 0.03
 
 
 def mean_error_pct(table):
@@ -65,11 +72,36 @@ def reset_state(table):
     return tuple(float(sample(table["time"], table[name], [falling[0] - BEFORE_EDGE])[0]) for name in ("x1", "x2"))
 
 
+def searched_taps(vin):
+    """The taps of flash xp on either side of its input at the loop's fixed point, VCM + vin FS / 2
+    (flash xn takes their mirror images)."""
+    level = VCM + vin * FULL_SCALE / 2
+    low = int(np.floor((level - TAPS[0]) / STEP))
+    if not 0 <= low < 7:
+        raise MeasureError(f"an input of {vin} FS puts the flash outside its taps")
+    return (low, low + 1)
+
+
+def guard(model, estimated):
+    """Fails where the model's flash inputs came within GUARD_VOLTS of a threshold that was
+    estimated rather than searched, since that threshold could then decide a code."""
+    inputs = {"p": VCM + model["x2"] / 2, "n": VCM - model["x2"] / 2}
+    for (side, k), level in estimated.items():
+        closest = float(np.min(np.abs(inputs[side] - level)))
+        if closest < GUARD_VOLTS:
+            raise MeasureError(f"flash x{side}'s input came within {closest * 1e3:.1f} mV of comparator {k}'s "
+                               f"threshold, which was not searched")
+
+
 def model_table(folder, vin, mode, start):
-    """The nominal, noiseless model at this corner from the transistors' reset state, as a table."""
+    """The nominal, noiseless model at this corner from the transistors' reset state, as a
+    table, with the thresholds searched on either side of the fixed point."""
     out = folder / "dc_model.txt"
-    loop_model.simulate(nominal_parameters(folder, mode), out, CYCLES, dc=vin, table=True, x1_start=start[0], x2_start=start[1])
-    return read_table(out, ["clk", "rst_n", "code", "vin", "x1", "x2"])
+    parameter_file, estimated = nominal_parameters(folder, mode, searched_taps(vin))
+    loop_model.simulate(parameter_file, out, CYCLES, dc=vin, table=True, x1_start=start[0], x2_start=start[1])
+    table = read_table(out, ["clk", "rst_n", "code", "vin", "x1", "x2"])
+    guard(table, estimated)
+    return table
 
 
 def main():

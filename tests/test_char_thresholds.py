@@ -9,20 +9,20 @@ OFFSETS_N = [0.0035, 0.0061, 0.0008, 0.0030, 0.0079, 0.0148, 0.0252, 0.0381]
 TAP_ERRORS = [0.0002, -0.0001, 0.0, 0.0001, -0.0002, 0.0, 0.0001, -0.0003]
 
 
-def bases(side):
-    taps = [7 - tap if side == "n" else tap for tap, _ in char.plan()]
-    return [TAPS[taps[0]]] + [TAPS[tap] for tap in taps]
+def bases(side, taps=char.ALL_TAPS):
+    searched = [7 - tap if side == "n" else tap for tap, _ in char.plan(taps)]
+    return [TAPS[searched[0]]] + [TAPS[tap] for tap in searched]
 
 
-def ideal_search(offsets_p, offsets_n, undecided=None):
+def ideal_search(offsets_p, offsets_n, undecided=None, taps=char.ALL_TAPS):
     """The levels and decisions that the deck's search gives on ideal comparators, strobe by strobe."""
     thresholds = {"p": [TAPS[k] + offsets_p[k] for k in range(8)], "n": [TAPS[k] + offsets_n[k] for k in range(8)]}
-    strobes = [(None, 0.0)] + char.plan()
+    strobes = [(None, 0.0)] + char.plan(taps)
     state = {"p": 0.0, "n": 0.0}
     decided = {f"v(d{side}{k})": 0.0 for side in "pn" for k in range(8)}
     rows = []
     for strobe, (tap, step) in enumerate(strobes):
-        levels = {side: bases(side)[strobe] + state[side] for side in "pn"}
+        levels = {side: bases(side, taps)[strobe] + state[side] for side in "pn"}
         before = dict(decided)
         decided = {f"v(d{side}{k})": VDDD if levels[side] > thresholds[side][k] else 0.0 for side in "pn" for k in range(8)}
         if undecided is not None and strobe == undecided:
@@ -140,7 +140,7 @@ def test_known_thresholds(waves, mode):
 
 def test_search_out_of_range_fails(waves):
     offsets = list(OFFSETS_P)
-    offsets[4] = offsets[3] + 0.035
+    offsets[4] = offsets[3] + 0.065
     times, values = char.read_waves(waves(ideal_search(offsets, OFFSETS_N)))
     with pytest.raises(char.CharError, match="xp, comparator 4: the threshold is not bracketed"):
         char.results(times, values, PERIOD[1])
@@ -148,10 +148,26 @@ def test_search_out_of_range_fails(waves):
 
 def test_first_search_out_of_range_fails(waves):
     offsets = list(OFFSETS_N)
-    offsets[7] = 0.07
+    offsets[7] = 0.13
     times, values = char.read_waves(waves(ideal_search(OFFSETS_P, offsets)))
     with pytest.raises(char.CharError, match="xn, comparator 7: the threshold is not bracketed"):
         char.results(times, values, PERIOD[1])
+
+
+def test_a_search_of_two_taps(waves):
+    period = PERIOD[1]
+    times, values = char.read_waves(waves(ideal_search(OFFSETS_P, OFFSETS_N, taps=(5, 6)), period))
+    found = char.results(times, values, period, (5, 6))
+    assert [k for k in range(8) if found["thp"][k] is not None] == [5, 6]
+    assert [k for k in range(8) if found["thn"][k] is not None] == [1, 2]
+    assert found["thp"][6] == pytest.approx(TAPS[6] + OFFSETS_P[6], abs=char.RESOLUTION / 2 + 1e-9)
+    assert found["thn"][1] == pytest.approx(TAPS[1] + OFFSETS_N[1], abs=char.RESOLUTION / 2 + 1e-9)
+
+
+@pytest.mark.parametrize("taps", [(), (3, 3), (8,)])
+def test_no_search_of_bad_taps(tmp_path, taps):
+    with pytest.raises(char.CharError, match="no search"):
+        char.thresholds("header.spice", "cells.spice", 1, tmp_path, char.TRIAL_SOURCE, taps)
 
 
 def test_undecided_latch_fails(waves):
