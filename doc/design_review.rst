@@ -224,3 +224,33 @@ while building and simulating.
      - not fixed yet; the memory is on the StrongARM's tail node, which its reset does not precharge, 0.573 V at the operating point where the searches start against 0.42 to 0.54 V after 13 ns to 1 us of rest
      - a search with periodic strobes at the quantizer's period against the search from rest (doc/notes/comp-bench_cost.md)
      - open, listed as comp_memory
+   * - R24
+     - OTA2's holding phase was checked with STB low, so the decided comparators' 0.9 pF on each x2 side was missing from its load, and a quick run with STB high gave no usable phase-1 margin
+     - serious
+     - a phase-1 case with STB high and the latches decided, the worse of both states reported, and OTA2 compensated for that load if it misses
+     - stab_ota2 and stab_ota2_cm with that case
+     - open, listed as stab_decided: the stab bench still holds the quantizer with STB low
+   * - R25
+     - the model would take its thresholds from the comparator bench, whose isolated 200 ohm inputs see the least kick, so the top taps would read 20 to 27 mV low and the common-mode loss near full scale would be understated
+     - serious
+     - the model's 16 thresholds are searched in one transient of the extracted quantizer with each flash input driven by int2 held in phase 1, strobed at the mode's own period so that every decision follows one a period earlier; each mismatch sample's deviations are in the same run
+     - the model rows, the DC bench's agreement rows and the sine bench's model row, all of which use these thresholds
+     - covered; the comparison of the model with the extracted quantizer on the cm_step cases is not built yet (signoff/pending, model_cm_step)
+   * - R26
+     - at the DC inputs of row (1) the loop sits at a fixed point, so any model that reaches it agrees on the mean code, even with a1 off by 10%
+     - serious
+     - the agreement model is nominal and noiseless and starts from the transistors' reset state (the x1 and x2 that reset leaves, read from the transistor run); project rows compare x1 and x2 in the first three cycles after release, and the sinc2-filtered codes of each sine run
+     - agree_first_x1, agree_first_x2 and sine_model_diff, with the tests of scripts/dc_post.py and scripts/sine_post.py that a 2% coefficient error and a one-cycle slip fail
+     - covered
+   * - R27
+     - the model, its fault and the agreement characterisations would not fit in CI's time at the measured costs
+     - serious
+     - every addition costed before it joined CI (doc/notes/model-cost.md); the integrators are characterised from one operating point, two AC sweeps and one transient a mode, the model-moving fault reruns one nominal run at typical, and the drawn core's configuration runs beside the whole design's
+     - the wall time and CPU minutes that .ci/run prints
+     - see doc/notes/model-cost.md
+   * - R28
+     - int2's output common mode rises to about 0.69 V at the phase-2 edge and settles back to within 5 mV of VCM by the strobe
+     - minor
+     - none; the model's flash inputs sit at VCM plus the row's common-mode signal
+     - cm_step and the model's cm rows
+     - held

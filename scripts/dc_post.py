@@ -73,19 +73,20 @@ def reset_state(table):
 
 
 def searched_taps(vin):
-    """The taps of flash xp on either side of its input at the loop's fixed point, VCM + vin FS / 2
-    (flash xn takes their mirror images)."""
+    """The taps of flash xp on either side of VCM, where x2 leaves reset, and on either side of
+    its input at the loop's fixed point, VCM + vin FS / 2 (flash xn takes their mirror images)."""
     level = VCM + vin * FULL_SCALE / 2
     low = int(np.floor((level - TAPS[0]) / STEP))
     if not 0 <= low < 7:
         raise MeasureError(f"an input of {vin} FS puts the flash outside its taps")
-    return (low, low + 1)
+    return tuple(sorted({3, 4, low, low + 1}))
 
 
 def guard(model, estimated):
     """Fails where the model's flash inputs came within GUARD_VOLTS of a threshold that was
     estimated rather than searched, since that threshold could then decide a code."""
-    inputs = {"p": VCM + model["x2"] / 2, "n": VCM - model["x2"] / 2}
+    running = model["rst_n"] > np.max(model["rst_n"]) / 2
+    inputs = {"p": VCM + model["x2"][running] / 2, "n": VCM - model["x2"][running] / 2}
     for (side, k), level in estimated.items():
         closest = float(np.min(np.abs(inputs[side] - level)))
         if closest < GUARD_VOLTS:
