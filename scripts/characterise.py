@@ -51,34 +51,16 @@ def noise_inband(header, netlist, mode, folder):
     return math.sqrt(sum(terms.values()))
 
 
-def estimated_thresholds(found):
-    """Every threshold, the ones not searched set at their tap plus the mean distance above
-    the tap of those searched on the same flash; and the estimated ones by (side, k)."""
-    taps = found["taps"]
-    complete, estimated = dict(found), {}
-    for side in "pn":
-        levels = found[f"th{side}"]
-        offsets = [level - taps[k] for k, level in enumerate(levels) if level is not None]
-        if not offsets:
-            raise CharacterisationError(f"no threshold of flash x{side} was searched")
-        mean = sum(offsets) / len(offsets)
-        complete[f"th{side}"] = [taps[k] + mean if level is None else level for k, level in enumerate(levels)]
-        estimated |= {(side, k): taps[k] + mean for k, level in enumerate(levels) if level is None}
-    return complete, estimated
-
-
-def model_parameters(header, netlist, mode, folder, caps, taps=char_thresholds.ALL_TAPS):
-    """The model's parameter rows for one mode, from the integrators and the thresholds in
-    operation, and the thresholds that were estimated rather than searched (see
-    estimated_thresholds) where taps names fewer than all eight."""
+def model_parameters(header, netlist, mode, folder, caps):
+    """The model's parameter rows for one mode, from the integrators and the thresholds in operation."""
     folders = [Path(folder) / f"{name}_{mode}" for name in ("integrators", "thresholds")]
     for path in folders:
         path.mkdir(parents=True, exist_ok=True)
     try:
         integrators = char_integrators.integrators(header, netlist, mode, folders[0])
         source = {key: integrators[key] for key in ("zout_r1_ohm", "zout_l_h", "zout_r2_ohm", "zout_c_f")}
-        thresholds, estimated = estimated_thresholds(char_thresholds.thresholds(header, netlist, mode, folders[1], source, taps))
-        return loop_model.parameters(caps, integrators, thresholds, mode), estimated
+        thresholds = char_thresholds.thresholds(header, netlist, mode, folders[1], source)
+        return loop_model.parameters(caps, integrators, thresholds, mode)
     except (char_integrators.CharError, char_thresholds.CharError, loop_model.ModelError) as error:
         raise CharacterisationError(str(error)) from None
 
@@ -122,14 +104,12 @@ def deck_header(deck, folder):
     return path
 
 
-def nominal_parameters(folder, mode, taps=char_thresholds.ALL_TAPS):
-    """The parameter file of the model at the corner of a deck that signoff ran, for its post
-    script, and the thresholds estimated rather than searched."""
+def nominal_parameters(folder, mode):
+    """The parameter file of the model at the corner of a deck that signoff ran, for its post script."""
     run = Path(os.environ["SIGNOFF_DIR"])
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     header, netlist = deck_header(run / "run.sp", folder), Path(os.environ["SIGNOFF_NETLIST"])
     path = folder / "parameters.txt"
-    rows, estimated = model_parameters(header, netlist, mode, folder, dac_caps(header, netlist, folder), taps)
-    loop_model.write_parameters(path, rows)
-    return path, estimated
+    loop_model.write_parameters(path, model_parameters(header, netlist, mode, folder, dac_caps(header, netlist, folder)))
+    return path

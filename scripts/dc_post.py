@@ -13,15 +13,11 @@ from scripts.waveform import FULL_SCALE, MeasureError, code_to_fs, codes, cycle_
 DISCARD = 32
 COUNT = 96
 CYCLES = 132            # as benches/dc.sp runs
-FIRST_CYCLES = 3        # phases 2 compared from reset release, before an error of x1 ramps x2
+# Phases 2 compared from reset release. In both the DAC sits at mid-scale, since x2 is still
+# within a step of zero; the third takes the code of x2 = a2 a1 u, which at the DC rows'
+# inputs of +-0.5 FS lies about 25 mV from a threshold on each flash.
+FIRST_CYCLES = 2
 BEFORE_EDGE = 1e-9      # a transistor output is read this long before the rising edge that ends phase 2
-VCM = 0.6
-TAPS = [0.425 + 0.05 * k for k in range(8)]
-STEP = 0.05
-# A comparator that was not searched sits within about 30 mV of the mean offset of those that
-# were on its flash, except the top one, which sits higher still and so further from the
-# fixed point of every DC input.
-GUARD_VOLTS = 0.03
 
 
 def mean_error_pct(table):
@@ -72,37 +68,12 @@ def reset_state(table):
     return tuple(float(sample(table["time"], table[name], [falling[0] - BEFORE_EDGE])[0]) for name in ("x1", "x2"))
 
 
-def searched_taps(vin):
-    """The taps of flash xp on either side of VCM, where x2 leaves reset, and on either side of
-    its input at the loop's fixed point, VCM + vin FS / 2 (flash xn takes their mirror images)."""
-    level = VCM + vin * FULL_SCALE / 2
-    low = int(np.floor((level - TAPS[0]) / STEP))
-    if not 0 <= low < 7:
-        raise MeasureError(f"an input of {vin} FS puts the flash outside its taps")
-    return tuple(sorted({3, 4, low, low + 1}))
-
-
-def guard(model, estimated):
-    """Fails where the model's flash inputs came within GUARD_VOLTS of a threshold that was
-    estimated rather than searched, since that threshold could then decide a code."""
-    running = model["rst_n"] > np.max(model["rst_n"]) / 2
-    inputs = {"p": VCM + model["x2"][running] / 2, "n": VCM - model["x2"][running] / 2}
-    for (side, k), level in estimated.items():
-        closest = float(np.min(np.abs(inputs[side] - level)))
-        if closest < GUARD_VOLTS:
-            raise MeasureError(f"flash x{side}'s input came within {closest * 1e3:.1f} mV of comparator {k}'s "
-                               f"threshold, which was not searched")
-
-
 def model_table(folder, vin, mode, start):
-    """The nominal, noiseless model at this corner from the transistors' reset state, as a
-    table, with the thresholds searched on either side of the fixed point."""
+    """The nominal, noiseless model at this corner from the transistors' reset state, as a table."""
     out = folder / "dc_model.txt"
-    parameter_file, estimated = nominal_parameters(folder, mode, searched_taps(vin))
+    parameter_file = nominal_parameters(folder, mode)
     loop_model.simulate(parameter_file, out, CYCLES, dc=vin, table=True, x1_start=start[0], x2_start=start[1])
-    table = read_table(out, ["clk", "rst_n", "code", "vin", "x1", "x2"])
-    guard(table, estimated)
-    return table
+    return read_table(out, ["clk", "rst_n", "code", "vin", "x1", "x2"])
 
 
 def main():

@@ -30,7 +30,7 @@ OVERLOAD_VOLTS = 0.225
 def characterise(header, netlist, folder):
     """Model parameters and in-band noise of each mode."""
     caps = dac_caps(header, netlist, folder)
-    return {mode: (model_parameters(header, netlist, mode, folder, caps)[0], noise_inband(header, netlist, mode, folder / f"noise_{mode}"))
+    return {mode: (model_parameters(header, netlist, mode, folder, caps), noise_inband(header, netlist, mode, folder / f"noise_{mode}"))
             for mode in MODES}
 
 

@@ -53,7 +53,7 @@ def model_table(folder, mode):
     """The nominal, noiseless model at this corner with the bench's tone, as a table."""
     out = folder / "sine_model.txt"
     frequency = 1e9 / (128 * loop_model.PERIOD_NS[mode])
-    parameter_file, _ = nominal_parameters(folder, mode)
+    parameter_file = nominal_parameters(folder, mode)
     loop_model.simulate(parameter_file, out, CYCLES, amplitude=AMPLITUDE, frequency=frequency, table=True)
     return read_table(out, ["clk", "rst_n", "code", "vin"])
 

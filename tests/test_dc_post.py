@@ -70,22 +70,3 @@ def test_logic_not_running_fails():
     columns["code"] = np.zeros_like(columns["code"])
     with pytest.raises(MeasureError):
         dc_post.mean_error_pct(columns)
-
-
-@pytest.mark.parametrize("vin, taps", [(0.5, (3, 4, 5, 6)), (0.0, (3, 4)), (-0.5, (1, 2, 3, 4)), (0.3, (3, 4, 5))])
-def test_searched_taps_bracket_the_fixed_point(vin, taps):
-    assert dc_post.searched_taps(vin) == taps
-
-
-def test_input_beyond_the_taps_fails():
-    with pytest.raises(MeasureError):
-        dc_post.searched_taps(1.2)
-
-
-def test_guard_against_thresholds_not_searched():
-    model = {"x2": np.array([0.0, 0.2, 0.21, 0.19]), "rst_n": np.array([0.0, 1.2, 1.2, 1.2])}
-    dc_post.guard(model, {("p", 7): 0.79, ("n", 0): 0.45})
-    with pytest.raises(MeasureError, match="comparator 4"):
-        dc_post.guard(model, {("p", 4): 0.68})
-    with pytest.raises(MeasureError, match="xn's input"):
-        dc_post.guard(model, {("n", 1): 0.52})

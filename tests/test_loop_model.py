@@ -48,14 +48,14 @@ def test_dc_table_reads_as_the_transistor_bench(tmp_path):
     assert mean == pytest.approx(0.5) and error == pytest.approx(0.0, abs=1e-9)
     # x1 steps by a1 u = 0.1 V, x2 by a2 x1 a cycle later, and both stop at 0.2 V.
     x1, x2 = dc_post.phase2_ends(table, PERIOD_S / 4)
-    assert x1 == pytest.approx([0.1, 0.2, 0.2]) and x2 == pytest.approx([0.0, 0.2, 0.2])
+    assert x1 == pytest.approx([0.1, 0.2]) and x2 == pytest.approx([0.0, 0.2])
 
 
 def test_two_percent_coefficient_error_shows_in_the_first_cycles(tmp_path):
     columns = ["clk", "rst_n", "code", "vin", "x1", "x2"]
     reference = read_table(run(tmp_path, ideal_rows(), dc_post.CYCLES, dc=0.5, table=True), columns)
-    # a1 2% high: x1 = 102, 204, 204 mV and x2 = 0, 204, 212 mV, against 100, 200, 200 and 0, 200, 200 mV
-    for rows, x1_mv, x2_mv in ((ideal_rows(gain1=1.02 / 16), 4.0, 12.0), (ideal_rows(gain2=1.02 / 4), 0.0, 4.0)):
+    # a1 2% high: x1 = 102, 204 mV and x2 = 0, 204 mV, against 100, 200 and 0, 200 mV
+    for rows, x1_mv, x2_mv in ((ideal_rows(gain1=1.02 / 16), 4.0, 4.0), (ideal_rows(gain2=1.02 / 4), 0.0, 4.0)):
         shifted = read_table(run(tmp_path, rows, dc_post.CYCLES, dc=0.5, table=True), columns)
         # As transistors: the outputs a row earlier, so each holds its new value before the edge.
         for name in ("x1", "x2"):

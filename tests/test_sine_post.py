@@ -49,7 +49,7 @@ def ideal_model(monkeypatch, tmp_path):
         folder.mkdir(parents=True, exist_ok=True)
         path = folder / "parameters.txt"
         loop_model.write_parameters(path, ideal_rows())
-        return path, {}
+        return path
 
     monkeypatch.setattr(sine_post, "nominal_parameters", parameters)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
