@@ -72,8 +72,9 @@ def test_every_tap_is_searched_to_the_resolution():
         steps = [step for tap, step in found if tap == k]
         assert steps[-1] == char.RESOLUTION / 2
         assert all(later == earlier / 2 for earlier, later in zip(steps, steps[1:]))
-    assert sum(step for tap, step in found if tap == 0) > 0.06
-    assert all(sum(step for tap, step in found if tap == k) > 0.03 for k in range(8))
+    reach = [sum(step for tap, step in found if tap == k) - char.RESOLUTION / 2 for k in range(8)]
+    assert reach[0] == pytest.approx(0.124) and reach[7] == pytest.approx(0.060)
+    assert reach[1:7] == pytest.approx([0.028] * 6)
 
 
 def test_gates_carry_each_step_as_area():
