@@ -51,16 +51,18 @@ def noise_inband(header, netlist, mode, folder):
     return math.sqrt(sum(terms.values()))
 
 
-def model_parameters(header, netlist, mode, folder, caps):
-    """The model's parameter rows for one mode, from the integrators and the thresholds in operation."""
+def model_parameters(header, netlist, mode, folder, caps, thresholds=None):
+    """The model's parameter rows for one mode, from the integrators and the thresholds in
+    operation, which are searched unless given; and the thresholds."""
     folders = [Path(folder) / f"{name}_{mode}" for name in ("integrators", "thresholds")]
     for path in folders:
         path.mkdir(parents=True, exist_ok=True)
     try:
         integrators = char_integrators.integrators(header, netlist, mode, folders[0])
         source = {key: integrators[key] for key in ("zout_r1_ohm", "zout_l_h", "zout_r2_ohm", "zout_c_f")}
-        thresholds = char_thresholds.thresholds(header, netlist, mode, folders[1], source)
-        return loop_model.parameters(caps, integrators, thresholds, mode)
+        if thresholds is None:
+            thresholds = char_thresholds.thresholds(header, netlist, mode, folders[1], source)
+        return loop_model.parameters(caps, integrators, thresholds, mode), thresholds
     except (char_integrators.CharError, char_thresholds.CharError, loop_model.ModelError) as error:
         raise CharacterisationError(str(error)) from None
 
@@ -111,5 +113,6 @@ def nominal_parameters(folder, mode):
     folder.mkdir(parents=True, exist_ok=True)
     header, netlist = deck_header(run / "run.sp", folder), Path(os.environ["SIGNOFF_NETLIST"])
     path = folder / "parameters.txt"
-    loop_model.write_parameters(path, model_parameters(header, netlist, mode, folder, dac_caps(header, netlist, folder)))
+    rows, _ = model_parameters(header, netlist, mode, folder, dac_caps(header, netlist, folder))
+    loop_model.write_parameters(path, rows)
     return path

@@ -27,11 +27,22 @@ MODES = {1: "wide", 0: "narrow"}
 OVERLOAD_VOLTS = 0.225
 
 
+# The thresholds are searched once, in the narrow mode, and serve both modes: a search costs
+# about 100 s of CPU and the model bench runs 14 times in a sign-off. At typical the narrow
+# mode's sat 8 to 16 mV above the wide mode's, whose int2 restores the kick faster.
+THRESHOLD_MODE = 0
+
+
 def characterise(header, netlist, folder):
     """Model parameters and in-band noise of each mode."""
     caps = dac_caps(header, netlist, folder)
-    return {mode: (model_parameters(header, netlist, mode, folder, caps), noise_inband(header, netlist, mode, folder / f"noise_{mode}"))
-            for mode in MODES}
+    rows, thresholds = model_parameters(header, netlist, THRESHOLD_MODE, folder, caps)
+    result = {THRESHOLD_MODE: (rows, noise_inband(header, netlist, THRESHOLD_MODE, folder / f"noise_{THRESHOLD_MODE}"))}
+    for mode in MODES:
+        if mode != THRESHOLD_MODE:
+            rows, _ = model_parameters(header, netlist, mode, folder, caps, thresholds)
+            result[mode] = (rows, noise_inband(header, netlist, mode, folder / f"noise_{mode}"))
+    return result
 
 
 def sndr_run(folder, parameter_file, mode, amplitude_dbfs, noise_volts, seed, cm=0.0):
