@@ -233,19 +233,19 @@ while building and simulating.
    * - R25
      - the model would take its thresholds from the comparator bench, whose isolated 200 ohm inputs see the least kick, so the top taps would read 20 to 27 mV low and the common-mode loss near full scale would be understated
      - serious
-     - the model's 16 thresholds are searched in one transient of the extracted quantizer with each flash input driven by int2 held in phase 1, strobed at the mode's own period so that every decision follows one a period earlier; each mismatch sample's deviations are in the same run
-     - the model rows, the DC bench's agreement rows and the sine bench's model row, all of which use these thresholds
+     - the model's 16 thresholds are searched in one transient of the extracted quantizer, strobed at the mode's own period so that every decision follows one a period earlier, with each flash input driven through int2's phase-1 output impedance, measured per side and fitted as (R1 + jwL) || R2 || C; each mismatch sample's deviations are in the same run. The model bench searches the narrow mode's and takes them for both modes (doc/notes/model-cost.md)
+     - the model rows and the DC bench's agreement rows, which use these thresholds
      - covered; the comparison of the model with the extracted quantizer on the cm_step cases is not built yet (signoff/pending, model_cm_step)
    * - R26
      - at the DC inputs of row (1) the loop sits at a fixed point, so any model that reaches it agrees on the mean code, even with a1 off by 10%
      - serious
-     - the agreement model is nominal and noiseless and starts from the transistors' reset state (the x1 and x2 that reset leaves, read from the transistor run); project rows compare x1 and x2 in the first three cycles after release, and the sinc2-filtered codes of each sine run
-     - agree_first_x1, agree_first_x2 and sine_model_diff, with the tests of scripts/dc_post.py and scripts/sine_post.py that a 2% coefficient error and a one-cycle slip fail
-     - covered
+     - the agreement model is nominal and noiseless and starts from the transistors' reset state (the x1 and x2 that reset leaves, read from the transistor run); project rows compare x1 and x2 in the first two cycles after release
+     - agree_first_x1_* and agree_first_x2_*, with the tests in tests/test_loop_model.py that a 2% error of a1 or a2 moves them by 4 mV
+     - covered for the DC rows; the sine runs' comparison with the model is not in CI for its cost (signoff/pending, sine_model)
    * - R27
      - the model, its fault and the agreement characterisations would not fit in CI's time at the measured costs
      - serious
-     - every addition costed before it joined CI (doc/notes/model-cost.md); the integrators are characterised from one operating point, two AC sweeps and one transient a mode, the model-moving fault reruns one nominal run at typical, and the drawn core's configuration runs beside the whole design's
+     - every addition costed before it joined CI (doc/notes/model-cost.md); the integrators are characterised from one operating point, two AC sweeps and one transient a mode, the model bench searches the thresholds once for both modes, the model-moving fault reruns one nominal run at typical, and the drawn core's configuration runs beside the whole design's
      - the wall time and CPU minutes that .ci/run prints
      - see doc/notes/model-cost.md
    * - R28

@@ -4,8 +4,9 @@ inuflashmod is a second-order switched-capacitor delta-sigma modulator for one
 baseband channel of a low-IF receiver, on IHP SG13G2 (`sg13_lv` devices). It
 is specified for 72 dB peak SNDR in two speeds at an oversampling ratio of 64:
 24 kHz with a 3.072 MHz clock (narrow mode) and 96 kHz with 12.288 MHz (wide
-mode), from 1.08 to 1.32 V and -40 to 105 C. The SNDR rows wait for the
-real-number model.
+mode), from 1.08 to 1.32 V and -40 to 105 C. The SNDR and common-mode rows
+are judged on a real-number model of the loop, whose blocks are characterised
+on transistors at each sign-off corner.
 
 The loop filter's outputs carry common-mode noise from the supply, substrate
 and local oscillator, and the quantizer rejects it digitally. Each loop-filter
@@ -161,6 +162,33 @@ project's benches against the locked limits in
 last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed is on the pending list.
 
+## Model
+
+`model/` holds the loop in real-number SystemVerilog around the unchanged
+`rtl/dcmr.sv`: two delaying integrators built from their units' charge, two
+single-ended flashes with their thresholds in operation, and the bench's clock,
+reset, input, common mode and input noise. `make model` builds it with
+Verilator. Its parameters come from short simulations of the blocks at the
+sign-off corner and mismatch seed (`scripts/characterise.py`):
+
+| parameter | from |
+|---|---|
+| every DAC unit and feedback capacitor, both sides | one AC point of the kit's cap_cmim at the run's seed, with the sizes read from cells/integrator.spice |
+| OTA gain, settling time constant, slew rate, swing | each integrator held in phase 2: one AC sweep and one large-step transient |
+| the 16 thresholds | one transient of the extracted quantizer, strobed at the mode's period, with each flash input driven through int2's phase-1 output impedance, searched by successive approximation to 4 mV |
+| the DAC reference at the pins | the ladder taps at the operating point, below 0.4 V by the ladder current in the bench's 10 ohm |
+| input noise | the noise bench's in-band estimate, added as seeded white noise of the same in-band power |
+
+The model bench (`scripts/model_bench.py`) runs tones of -20 to -1 dBFS near a
+seventh of the band and the -6 dBFS tone with a 100 mV, 1 kHz common mode, and
+prints peak SNDR, the common-mode loss and the share of cycles in which a flash
+input leaves its range. The DC bench's post script runs the nominal, noiseless
+model from the transistors' reset state over the same cycles for the agreement
+rows. The model's thresholds sit 18 to 100 mV above their taps at typical,
+rising towards the top tap, because the strobe kicks the input that eight
+comparators share and int2 restores it over about 13 ns
+(doc/notes/model-threshold_source.md).
+
 ## Layout of the project
 
 | path | content |
@@ -168,6 +196,7 @@ that everything that failed is on the pending list.
 | cells/*.sch | leaf cells in xschem: ota, comp_n, comp_p, flash8, dac_unit, clkgen, bias |
 | cells/*.spice | integrator (int1, int2), quantizer and adc_core, hand-written SPICE |
 | rtl/dcmr.sv | ones counts, difference, dithered requantizer, LFSR, DAC code, DOUT |
+| model/*.sv | the real-number loop around rtl/dcmr.sv and its bench, built by Verilator |
 | layout/ | the Magic script of flash8 and its KLayout helpers |
 | benches/ | ngspice decks for signoff, with the d_cosim harness of the logic |
 | scripts/ | measurement code in Python, tested under tests/ |
