@@ -13,17 +13,15 @@ CLOCK_OHMS = 50
 CLOCK_EDGE = 0.3e-9
 FIRST_EDGE = 2e-9       # CLK rises here for the conditioning strobe
 
-# The first tap searched is searched over +-124 mV and the last over +-60 mV, around the
-# threshold of the tap searched before it, and the taps between over +-28 mV. Behind int2's
-# impedance the thresholds sat 18 to 100 mV above their taps at typical, rising by up to
-# 14 mV from one inner tap to the next and by up to 26 mV to the top tap, which is the last
-# of flash xp and the first of xn. The searches end in a 4 mV bracket, whose middle is within
-# 2 mV of the threshold; the loop shapes a threshold error of that size out of the band.
-# After its last decision the level moves half a step to the middle of the final bracket,
-# where the next tap starts.
+# The first tap searched is searched over +-124 mV, and every later one over +-60 mV around
+# the threshold of the tap searched before it. Behind int2's impedance the thresholds sat 18
+# to 100 mV above their taps at typical, and at fast_hot a mismatch sample's threshold fell
+# by more than 28 mV from one tap to the next. The searches end in a 4 mV bracket, whose
+# middle is within 2 mV of the threshold; the loop shapes a threshold error of that size out
+# of the band. After its last decision the level moves half a step to the middle of the
+# final bracket, where the next tap starts.
 FIRST_STEPS = (0.064, 0.032, 0.016, 0.008, 0.004)
-LAST_STEPS = (0.032, 0.016, 0.008, 0.004)
-STEPS = (0.016, 0.008, 0.004)
+STEPS = (0.032, 0.016, 0.008, 0.004)
 RESOLUTION = STEPS[-1]
 
 # Steps are made in phase 2, once the comparators have reset and every latch holds.
@@ -61,7 +59,7 @@ def plan(taps=ALL_TAPS):
     Flash xn searches tap 7 - k at the same strobe."""
     found = []
     for n, k in enumerate(taps):
-        steps = FIRST_STEPS if n == 0 else LAST_STEPS if n == len(taps) - 1 else STEPS
+        steps = FIRST_STEPS if n == 0 else STEPS
         found += [(k, step) for step in steps] + [(k, RESOLUTION / 2)]
     return found
 

@@ -73,8 +73,8 @@ def test_every_tap_is_searched_to_the_resolution():
         assert steps[-1] == char.RESOLUTION / 2
         assert all(later == earlier / 2 for earlier, later in zip(steps, steps[1:]))
     reach = [sum(step for tap, step in found if tap == k) - char.RESOLUTION / 2 for k in range(8)]
-    assert reach[0] == pytest.approx(0.124) and reach[7] == pytest.approx(0.060)
-    assert reach[1:7] == pytest.approx([0.028] * 6)
+    assert reach[0] == pytest.approx(0.124)
+    assert reach[1:] == pytest.approx([0.060] * 7)
 
 
 def test_gates_carry_each_step_as_area():

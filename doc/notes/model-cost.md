@@ -9,7 +9,7 @@ The model, its characterisation and the DC agreement were costed by hand runs th
 | DAC and feedback capacitors, one AC point | 0.7 to 1.8 s | | integrator characterisation's own runs at every corner |
 | integrators of one mode: operating point, one AC sweep in each phase, one large-step transient | 6 to 13 s | 655 to 680 | model_typ3 and the same at every corner |
 | noise bench of one mode | about 3 s | | noise_char |
-| threshold search of one mode, 36 strobes of the quantizer behind int2's impedance | 95 to 115 s | about 28,000 | model_typ3, thr_int2 runs |
+| threshold search of one mode, 42 strobes of the quantizer behind int2's impedance | 95 to 130 s | about 28,000 to 33,000 | model_typ3, model_fh |
 | model runs of one mode, 8 tones and the common-mode run, 16,896 cycles each | about 1 s | | model_typ3 |
 | model bench, both modes, thresholds searched once | 152 s | | model_typ3 |
 | DC agreement after a dc run: capacitors, integrators and thresholds of its mode, one model run | 131 to 146 s | | hand runs on dc_typ_w05, dc_sc_wm05, dc_typ_n0 |
@@ -20,7 +20,7 @@ The threshold search is the cost. A strobe of the two flashes needs about 600 Ne
 
 - The model runs in Verilator. Icarus took 100 to 230 us a cycle on the loop, about 60 s of CPU for the 32 tones of a model bench run, and Verilator takes 3 us a cycle.
 - The model bench searches the thresholds once, in the narrow mode, for both modes (scripts/model_bench.py). At typical the narrow mode's thresholds sat 8 to 16 mV above the wide mode's (run model_typ2, which searched both).
-- The searches end in a 4 mV bracket instead of 1 mV, and the inner taps are searched over +-28 mV around the last tap's threshold, 36 strobes a search instead of 51.
+- The searches end in a 4 mV bracket instead of 1 mV, 42 strobes a search instead of 51. Searching the inner taps over +-28 mV instead of +-60 mV would have saved six more, but at fast_hot a mismatch sample's threshold fell by more than 28 mV from tap 7 to tap 6 and its search did not bracket (run model_fh).
 - The planted DAC unit fault reruns one nominal model run at typical (model_sndr_wide_nominal) instead of the twelve mismatch runs of a locked model row.
 - The sine bench's comparison with the model, about 130 s of CPU on each of five runs, is left out of CI and listed as open (sine_model in signoff/pending).
 - A search of only the taps near the DC input's fixed point would have cost about half, but the model's start-up visits codes 0 to 8 at +-0.5 FS (x2p from 0.376 to 0.816 V at slow_cold and typical), so every threshold is searched.
