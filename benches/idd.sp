@@ -9,7 +9,7 @@ Supply bench: whole modulator with the logic as the kit's transistors
 
 * INPUT
 * The sine bench's tone keeps the logic and the DAC switching as in use.
-.param cycles=24
+.param cycles=16
 Vinp inp_src 0 sin(0.6 0.1 {1/(128*period)} {trelease})
 Vinn inn_src 0 sin(0.6 -0.1 {1/(128*period)} {trelease})
 Rinp inp_src inp 100
@@ -41,10 +41,10 @@ Rlogic7 logic7 0 1k
 xlogic clk rst_n dp0 dp1 dp2 dp3 dp4 dp5 dp6 dp7 dn0 dn1 dn2 dn3 dn4 dn5 dn6 dn7
 + t0 t1 t2 t3 t4 t5 t6 t7 d0 d1 d2 d3 vddd vssd dcmr_cells
 
-* Mean over the last 16 whole cycles, after reset and start-up. At typical in the wide
-* mode it read 667.4 uA against 669.8 uA over the last 32 of 48 cycles, at half the CPU.
-.meas tran analog_a avg i(VDDA) from={tfirst + (cycles - 16)*period} to={tfirst + cycles*period}
-.meas tran digital_a avg i(VDDD) from={tfirst + (cycles - 16)*period} to={tfirst + cycles*period}
+* Mean over the last 8 whole cycles, after reset and start-up. At typical in the wide mode
+* it read 677.4 uA against 676.6 uA over the last 16 of 24 cycles, at two thirds of the CPU.
+.meas tran analog_a avg i(VDDA) from={tfirst + (cycles - 8)*period} to={tfirst + cycles*period}
+.meas tran digital_a avg i(VDDD) from={tfirst + (cycles - 8)*period} to={tfirst + cycles*period}
 .meas tran supply_ua param='-1e6*(analog_a + digital_a)'
 
 .save i(VDDA) i(VDDD)

@@ -25,12 +25,17 @@ The threshold search is the cost. A strobe of the two flashes needs about 600 Ne
 - The sine bench's comparison with the model, about 130 s of CPU on each of five runs, is left out of CI and listed as open (sine_model in signoff/pending).
 - A search of only the taps near the DC input's fixed point would have cost about half, but the model's start-up visits codes 0 to 8 at +-0.5 FS (x2p from 0.376 to 0.816 V at slow_cold and typical), so every threshold is searched.
 
+## Recovered elsewhere
+
+The supply bench, which runs the logic as the kit's transistors at about 48 s a cycle, now runs 16 cycles and averages the last 8 instead of 24 and 16. At typical in the wide mode it read 677.4 uA against 676.6 uA in the clean-clone run of 80be6f3 (run idd16_w), with 8 cycles fewer in each of its two runs, about 13 CPU-min. The narrow mode was not rerun; its 184.9 uA stands 47% below its limit.
+
 ## Added to a sign-off
 
 | part | runs | CPU |
 |---|---|---|
-| model bench, mismatch samples of the locked rows | 12 | about 31 min |
-| model bench, nominal row at typical | 1 | about 2.5 min |
-| planted DAC unit fault, after the sign-off's runs | 1 | about 2.5 min |
-| DC agreement in the dc runs' post script | 15 | about 34 min |
-| total | | about 70 CPU-min |
+| model bench, mismatch samples of the locked rows | 12 | about 33 min |
+| model bench, nominal row at typical | 1 | about 2.7 min |
+| planted DAC unit fault, after the sign-off's runs | 1 | about 2.7 min |
+| DC agreement in the dc runs' post script | 15 | about 35 min |
+| supply bench, 8 cycles fewer in each of two runs | 2 | about -13 min |
+| total | | about 57 CPU-min |
