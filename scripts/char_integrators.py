@@ -28,6 +28,9 @@ EDGE = 0.1e-9
 DELAY_HZ = 1e6
 ZOUT_BAND = (1e6, 1e9)
 FIT_LIMIT = 0.2                     # the output impedance's fit, largest relative error
+# The fit stops at 500 MHz, about the reach of a decision of 1.5 to 4 ns. Above it the drawn
+# core's slowest corner shows another pole, which the fit's five elements do not follow.
+FIT_TOP_HZ = 5e8
 CM_NODES = ("x1", "xint1.sum", "x2", "xint2.sum")
 CM_LIMIT = 0.02
 BIAS_DROP = {0: (0.42, 0.425), 1: (0.52, 0.52)}          # VDD less IB1 and IB2 at typical, narrow and wide
@@ -390,31 +393,35 @@ def step_figures(data, mode):
 
 def output_impedance(data):
     """int2's output impedance per side in phase 1, with the quantizer's admittance taken out,
-    fitted as (R1 + j w L) in parallel with R2 and C: the closed loop's resistance rising to the
-    open loop's, and the output node's capacitance. The columns hold frequency, then the
-    voltage at x2p and the current into the quantizer, real and imaginary, for 1 A in and out
-    of x2p and x2n. Returns the four elements and the largest relative error of the fit."""
+    fitted as (R1 + j w L) in parallel with R2 and with C in series with Rc: the closed loop's
+    resistance rising to the open loop's, and the output node's capacitance behind the strap.
+    The columns hold frequency, then the voltage at x2p and the current into the quantizer,
+    real and imaginary, for 1 A in and out of x2p and x2n. Returns the five elements and the
+    largest relative error of the fit up to FIT_TOP_HZ."""
+    data = data[data[:, 0] <= FIT_TOP_HZ * (1 + 1e-9)]
+    if data.shape[0] < 10:
+        raise CharError(f"the impedance sweep holds {data.shape[0]} points up to {FIT_TOP_HZ:g} Hz")
     omega = 2 * math.pi * data[:, 0]
     volts = data[:, 1] + 1j * data[:, 2]
     admittance = 1 / volts - (data[:, 3] + 1j * data[:, 4]) / volts
     impedance = 1 / admittance
 
     def model(logs):
-        r1, inductance, r2, capacitance = np.exp(logs)
-        return 1 / (1 / (r1 + 1j * omega * inductance) + 1 / r2 + 1j * omega * capacitance)
+        r1, inductance, r2, capacitance, rc = np.exp(logs)
+        return 1 / (1 / (r1 + 1j * omega * inductance) + 1 / r2 + 1 / (rc + 1 / (1j * omega * capacitance)))
 
     def residual(logs):
         error = (model(logs) - impedance) / abs(impedance)
         return np.concatenate([error.real, error.imag])
 
     low = abs(impedance[0])
-    start = np.log([low, low / (2 * math.pi * 20e6), 4 * low, 0.3e-12])
+    start = np.log([low, low / (2 * math.pi * 20e6), 4 * low, 0.3e-12, 0.1 * low])
     fitted = least_squares(residual, start)
-    r1, inductance, r2, capacitance = np.exp(fitted.x)
+    r1, inductance, r2, capacitance, rc = np.exp(fitted.x)
     error = float(max(abs(model(fitted.x) - impedance) / abs(impedance)))
     if not fitted.success or error > FIT_LIMIT:
-        raise CharError(f"int2's output impedance fits (R1 + jwL) || R2 || C only to {100 * error:.0f}%")
-    return {"zout_r1_ohm": r1, "zout_l_h": inductance, "zout_r2_ohm": r2, "zout_c_f": capacitance,
+        raise CharError(f"int2's output impedance fits (R1 + jwL) || R2 || (Rc + 1/jwC) only to {100 * error:.0f}%")
+    return {"zout_r1_ohm": r1, "zout_l_h": inductance, "zout_r2_ohm": r2, "zout_c_f": capacitance, "zout_rc_ohm": rc,
             "zout_fit_err": error}
 
 

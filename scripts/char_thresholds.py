@@ -39,7 +39,7 @@ OPTIONS = "acct klu method=gear reltol=1e-3"
 MAX_STEP = 10e-9
 GUIDE_LEAD = 2e-9
 
-TRIAL_SOURCE = {"zout_r1_ohm": 580.0, "zout_l_h": 7.6e-6, "zout_r2_ohm": 1900.0, "zout_c_f": 0.35e-12}
+TRIAL_SOURCE = {"zout_r1_ohm": 580.0, "zout_l_h": 7.6e-6, "zout_r2_ohm": 1900.0, "zout_c_f": 0.26e-12, "zout_rc_ohm": 15.0}
 WAVES = ["v(vddd)", "v(levelp)", "v(leveln)"] + [f"v(dp{k})" for k in range(8)] + [f"v(dn{k})" for k in range(8)] \
     + [f"v(xq.t{k})" for k in range(8)]
 
@@ -105,15 +105,18 @@ def base_points(period, mirrored, taps=ALL_TAPS):
 
 def source_lines(side, source):
     """int2's output impedance in phase 1 between the ideal level and the flash input: R1 in
-    series with L, in parallel with R2, and C to ground, which holds the wire to the flashes."""
+    series with L, in parallel with R2, and C in series with Rc to ground, which holds the
+    wire to the flashes."""
+    keys = ("zout_r1_ohm", "zout_l_h", "zout_r2_ohm", "zout_c_f", "zout_rc_ohm")
     try:
-        r1, inductance, r2, capacitance = (float(source[key]) for key in ("zout_r1_ohm", "zout_l_h", "zout_r2_ohm", "zout_c_f"))
+        r1, inductance, r2, capacitance, rc = (float(source[key]) for key in keys)
     except (KeyError, TypeError, ValueError):
-        raise CharError(f"the source needs zout_r1_ohm, zout_l_h, zout_r2_ohm and zout_c_f: {source}") from None
-    if not (0 < r1 < r2 < 1e6 and 0 < inductance < 1e-3 and 0 < capacitance < 1e-11):
-        raise CharError(f"the source is out of range: R1 = {r1:g}, L = {inductance:g}, R2 = {r2:g}, C = {capacitance:g}")
+        raise CharError(f"the source needs {', '.join(keys)}: {source}") from None
+    if not (0 < r1 < r2 < 1e6 and 0 < inductance < 1e-3 and 0 < capacitance < 1e-11 and 0 <= rc < r1):
+        raise CharError(f"the source is out of range: R1 = {r1:g}, L = {inductance:g}, R2 = {r2:g}, C = {capacitance:g}, Rc = {rc:g}")
     return [f"RA{side} level{side} mid{side} {r1:.6g}", f"LA{side} mid{side} x2{side} {inductance:.6g}",
-            f"RB{side} level{side} x2{side} {r2:.6g}", f"CS{side} x2{side} vssa {capacitance:.6g}"]
+            f"RB{side} level{side} x2{side} {r2:.6g}", f"RC{side} x2{side} plate{side} {max(rc, 1e-3):.6g}",
+            f"CS{side} plate{side} vssa {capacitance:.6g}"]
 
 
 def search_lines(side, period, taps=ALL_TAPS):

@@ -59,7 +59,7 @@ def model_parameters(header, netlist, mode, folder, caps, thresholds=None):
         path.mkdir(parents=True, exist_ok=True)
     try:
         integrators = char_integrators.integrators(header, netlist, mode, folders[0])
-        source = {key: integrators[key] for key in ("zout_r1_ohm", "zout_l_h", "zout_r2_ohm", "zout_c_f")}
+        source = {key: integrators[key] for key in ("zout_r1_ohm", "zout_l_h", "zout_r2_ohm", "zout_c_f", "zout_rc_ohm")}
         if thresholds is None:
             thresholds = char_thresholds.thresholds(header, netlist, mode, folders[1], source)
         return loop_model.parameters(caps, integrators, thresholds, mode), thresholds

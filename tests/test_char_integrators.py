@@ -195,11 +195,11 @@ def test_an_integrator_that_does_not_move_fails():
 
 # OUTPUT IMPEDANCE
 
-def impedance_table(r1, inductance, r2, capacitance, quantizer_farad):
+def impedance_table(r1, inductance, r2, capacitance, quantizer_farad, rc=50.0):
     """The sweep's columns for a known int2 and a quantizer of a known capacitance, 1 A in."""
     frequency = np.logspace(6, 9, 31)
     omega = 2 * math.pi * frequency
-    int2 = 1 / (1 / (r1 + 1j * omega * inductance) + 1 / r2 + 1j * omega * capacitance)
+    int2 = 1 / (1 / (r1 + 1j * omega * inductance) + 1 / r2 + 1 / (rc + 1 / (1j * omega * capacitance)))
     volts = 1 / (1 / int2 + 1j * omega * quantizer_farad)
     current = 1j * omega * quantizer_farad * volts
     return np.column_stack([frequency, volts.real, volts.imag, current.real, current.imag])
@@ -211,6 +211,7 @@ def test_a_known_output_impedance_is_recovered_without_the_quantizer():
     assert found["zout_l_h"] == pytest.approx(8e-6, rel=1e-4)
     assert found["zout_r2_ohm"] == pytest.approx(2000.0, rel=1e-4)
     assert found["zout_c_f"] == pytest.approx(0.25e-12, rel=1e-4)
+    assert found["zout_rc_ohm"] == pytest.approx(50.0, rel=1e-3)
     assert found["zout_fit_err"] < 1e-6
 
 
@@ -224,11 +225,11 @@ def test_an_impedance_of_another_shape_fails():
 
 def test_figures_of_the_typical_impedance():
     found = char.output_impedance(char.table(CASES / "zout.txt", 5))
-    assert found["zout_r1_ohm"] == pytest.approx(580.77, rel=1e-3)
-    assert found["zout_l_h"] == pytest.approx(7.5189e-6, rel=1e-3)
-    assert found["zout_r2_ohm"] == pytest.approx(1928.5, rel=1e-3)
-    assert found["zout_c_f"] == pytest.approx(2.6478e-13, rel=1e-3)
-    assert found["zout_fit_err"] < 0.05
+    assert found["zout_r1_ohm"] == pytest.approx(580.8, rel=2e-3)
+    assert found["zout_l_h"] == pytest.approx(7.54e-6, rel=2e-3)
+    assert found["zout_r2_ohm"] == pytest.approx(1931, rel=2e-3)
+    assert found["zout_c_f"] == pytest.approx(2.605e-13, rel=2e-3)
+    assert found["zout_fit_err"] < 0.02
 
 
 # OPERATING POINT AND RUNS

@@ -112,7 +112,8 @@ def test_deck_drives_both_inputs_through_the_source():
         assert f"RA{side} level{side} mid{side} 580" in lines
         assert f"LA{side} mid{side} x2{side} 7.6e-06" in lines
         assert f"RB{side} level{side} x2{side} 1900" in lines
-        assert f"CS{side} x2{side} vssa 3.5e-13" in lines
+        assert f"RC{side} x2{side} plate{side} 15" in lines
+        assert f"CS{side} plate{side} vssa 2.6e-13" in lines
     assert "XSTB stb clk vddd vssd sg13g2_buf_4" in lines
     assert "XWSTB stb vssd cparasitic C=40f" in lines
     assert sum(line.startswith(".ic ") for line in lines) == 1
