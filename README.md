@@ -175,7 +175,7 @@ sign-off corner and mismatch seed (`scripts/characterise.py`):
 |---|---|
 | every DAC unit and feedback capacitor, both sides | one AC point of the kit's cap_cmim at the run's seed, with the sizes read from cells/integrator.spice |
 | OTA gain, settling time constant, slew rate, swing | each integrator held in phase 2: one AC sweep and one large-step transient |
-| the 16 thresholds | one transient of the extracted quantizer, strobed at the mode's period, with each flash input driven through int2's phase-1 output impedance, searched by successive approximation to 4 mV |
+| the 16 thresholds | one transient of the extracted quantizer, strobed at the mode's period, with each flash input driven through int2's phase-1 output impedance, searched by successive approximation to a 4 mV bracket; the model bench searches the narrow mode's and takes them for both modes |
 | the DAC reference at the pins | the ladder taps at the operating point, below 0.4 V by the ladder current in the bench's 10 ohm |
 | input noise | the noise bench's in-band estimate, added as seeded white noise of the same in-band power |
 
@@ -187,7 +187,8 @@ model from the transistors' reset state over the same cycles for the agreement
 rows. The model's thresholds sit 18 to 100 mV above their taps at typical,
 rising towards the top tap, because the strobe kicks the input that eight
 comparators share and int2 restores it over about 13 ns
-(doc/notes/model-threshold_source.md).
+(doc/notes/model-threshold_source.md). The cost of each part is in
+doc/notes/model-cost.md.
 
 ## Layout of the project
 

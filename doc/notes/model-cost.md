@@ -38,4 +38,4 @@ The supply bench, which runs the logic as the kit's transistors at about 48 s a 
 | planted DAC unit fault, after the sign-off's runs | 1 | about 2.7 min |
 | DC agreement in the dc runs' post script | 15 | about 35 min |
 | supply bench, 8 cycles fewer in each of two runs | 2 | about -13 min |
-| total | | about 57 CPU-min |
+| total | | about 60 CPU-min |

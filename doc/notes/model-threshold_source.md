@@ -12,4 +12,6 @@ Three ways to drive the search as int2 drives it failed first:
 
 ## Fix
 
-The integrator characterisation injects 1 A in and out of the two outputs of int2 held in phase 1, reads the quantizer's input current beside it and takes the quantizer's admittance out, and fits (R1 + j w L) in parallel with R2 and C to one side: R1 = 581 ohm, L = 7.5 uH, R2 = 1.93 kohm and C = 0.26 pF at typical in the wide mode, within 4% of the simulated impedance from 1 MHz to 1 GHz (run int_dm_typ2). A fit worse than 20% fails the characterisation. The threshold search drives each flash input from its searched level through that network, and the quantizer adds its own input load.
+The integrator characterisation injects 1 A in and out of the two outputs of int2 held in phase 1, reads the quantizer's input current beside it and takes the quantizer's admittance out, and fits (R1 + j w L) in parallel with R2 and with C behind Rc to one side, from 1 MHz to 500 MHz, about the reach of a 1.5 to 4 ns decision. At typical in the wide mode R1 = 581 ohm, L = 7.5 uH, R2 = 1.93 kohm and C = 0.26 pF, within 1.2% of the simulated impedance (run int_dm_typ2). A first fit without Rc and up to 1 GHz came within 19% at slow_hot in the narrow mode, where the phase above 500 MHz stays near -75 degrees, and a second pole above 400 MHz at slow_cold in the wide mode is left out by the band; with both the worst of six corners and modes was 6.5%. A fit worse than 20% fails the characterisation. The threshold search drives each flash input from its searched level through that network, and the quantizer adds its own input load.
+
+With this source the thresholds sit 18 to 84 mV above their taps at typical in the wide mode and 26 to 100 mV in the narrow mode (run model_typ2), rising towards the top tap. The DC agreement with these thresholds gave the transistors' mean code exactly at typical (wide, +0.5 FS; narrow, 0) and slow_cold (wide, -0.5 FS), and the nominal model's sine tracking error of 0.120% FS against the transistors' 0.124% (hand runs on dc_typ_w05, dc_typ_n0, dc_sc_wm05 and sine_typ_w).
