@@ -6,14 +6,18 @@ module modulator_bench;
     // STIMULUS
     // Plusargs: +params=FILE +out=FILE +cycles=N, and optionally +dc=FS, +amplitude=FS with
     // +frequency=HZ, +cm=V with +cm_frequency=HZ, +noise=V (rms a sample), +seed=N,
-    // +x1_start=V and +x2_start=V, the integrator outputs that reset leaves, and
+    // +x1_start=V and +x2_start=V, the integrator outputs that reset leaves, +codes=FILE,
+    // DAC codes (0 to 8, one a line) that replace the loop's own from the first falling
+    // edge after reset release on, and
     // +table, which writes the clock, reset, code and both integrator outputs twice a cycle
     // in the transistor benches' columns instead of the code and x2 once a cycle.
     real period = 81.38, dc = 0.0, amplitude = 0.0, frequency = 0.0;
     real cm_amplitude = 0.0, cm_frequency = 1.0e3, noise = 0.0;
     integer cycles = 0, seed = 1;
     bit tabulate = 1'b0;
-    reg [8*256-1:0] params_file, out_file;
+    reg [8*256-1:0] params_file, out_file, codes_file;
+    integer forced_codes [64];
+    integer forced_count = 0;
 
     localparam real FULL_SCALE = 0.4;
     localparam real VCM = 0.6;
@@ -69,6 +73,35 @@ module modulator_bench;
         if (loaded != PARAMETERS) $fatal(1, "model: %0d parameter lines in %0s, not %0d", loaded, path, PARAMETERS);
     endtask
 
+    task automatic read_codes(input reg [8*256-1:0] path);
+        integer handle, code;
+        handle = $fopen(path, "r");
+        if (handle == 0) $fatal(1, "model: cannot open %0s", path);
+        while (!$feof(handle)) begin
+            if ($fscanf(handle, "%d\n", code) != 1 || code < 0 || code > 8 || forced_count >= 64)
+                $fatal(1, "model: unreadable code or more than 64 in %0s", path);
+            forced_codes[forced_count] = code;
+            forced_count++;
+        end
+        $fclose(handle);
+    endtask
+
+    // FORCED DAC CODES
+    // Set just after each falling edge, when the logic registers its own code for phase 2.
+    integer forced_index = 0;
+
+    always @(negedge clk) begin
+        if (rst_n && forced_index < forced_count) begin
+            #0.1;
+            for (int k = 0; k < 8; k++) dut.forced_therm[k] = forced_codes[forced_index] > k;
+            dut.forced = 1'b1;
+            forced_index++;
+        end else if (rst_n) begin
+            #0.1;
+            dut.forced = 1'b0;
+        end
+    end
+
     // CLOCK AND RESET
     // As benches/harness.spice: first rising edge at T/4, reset released 1.3 cycles later,
     // early in phase 1, and the tone starts there.
@@ -87,6 +120,7 @@ module modulator_bench;
         void'($value$plusargs("x2_start=%f", dut.int2.start));
         tabulate = $test$plusargs("table") != 0;
         load(params_file);
+        if ($value$plusargs("codes=%s", codes_file)) read_codes(codes_file);
 
         first_edge = period / 4;
         release_at = first_edge + 1.3 * period;
@@ -128,7 +162,16 @@ module modulator_bench;
         else $fwrite(handle, "code x2\n");
     end
 
-    // The table has a row a quarter cycle after each edge, so every edge lies midway between rows.
+    // The table has a row a quarter cycle after each edge, so every edge lies midway between
+    // rows, and one at reset release, so that the release is read before the falling edge.
+    always @(posedge rst_n) begin
+        if (tabulate) begin
+            now = $realtime;
+            $fwrite(handle, "%.6e %.3f %.3f %.3f %.9e %.9e %.9e\n", now * 1.0e-9, clk ? 1.2 : 0.0, 1.2,
+                    1.0 * dout, signal_at(now), dut.x1, dut.x2);
+        end
+    end
+
     always @(clk) begin
         if (tabulate) begin
             #(period / 4);

@@ -13,9 +13,11 @@ from scripts.waveform import FULL_SCALE, MeasureError, code_to_fs, codes, cycle_
 DISCARD = 32
 COUNT = 96
 CYCLES = 132            # as benches/dc.sp runs
-# Phases 2 compared from reset release. In both the DAC sits at mid-scale, since x2 is still
-# within a step of zero; the third takes the code of x2 = a2 a1 u, which at the DC rows'
-# inputs of +-0.5 FS lies about 25 mV from a threshold on each flash.
+# Phases 2 compared from reset release, with the model's DAC driven by the transistors' own
+# codes. The flashes first decide on x2 near zero, where a threshold can sit within a
+# millivolt of VCM: at slow_hot the transistors took code 3 in the second cycle at 0 FS and
+# the model code 4, 49 mV apart on x1. Over four cycles the x2 of the two drifted apart by
+# up to 4 mV on the same codes, as much as a2 off by 2% gives, so two are compared.
 FIRST_CYCLES = 2
 BEFORE_EDGE = 1e-9      # a transistor output is read this long before the rising edge that ends phase 2
 
@@ -43,13 +45,28 @@ def phase2_ends(table, offset):
     return tuple(sample(table["time"], table[name], edges + offset) for name in ("x1", "x2"))
 
 
-def agreement(transistors, model, period):
+def dac_codes(table):
+    """The DAC code of each of the first FIRST_CYCLES phases 2 after reset release. Each is held
+    from a falling edge and reaches DOUT at the next rising edge, so it is read in the middle
+    of the following cycle."""
+    falling = rising_edges(table["time"], -table["clk"])
+    released = rising_edges(table["time"], table["rst_n"])
+    if released.size != 1:
+        raise MeasureError(f"reset is released {released.size} times, not once")
+    falling = falling[falling > released[0]][1 : FIRST_CYCLES + 1]
+    if falling.size < FIRST_CYCLES:
+        raise MeasureError(f"the run has {falling.size} cycles after reset, and {FIRST_CYCLES} are needed")
+    return codes(table["time"], table["code"], falling)
+
+
+def agreement(transistors, model, forced, period):
     """|model mean code - transistor mean code| in % of FS, and the largest differences of x1
-    and of x2 in the first cycles in mV."""
+    and of x2 in the first cycles in mV, the latter from a model run with the transistors' DAC
+    codes (forced)."""
     _, transistor_mean = mean_error_pct(transistors)
     _, model_mean = mean_error_pct(model)
     x1_t, x2_t = phase2_ends(transistors, -BEFORE_EDGE)
-    x1_m, x2_m = phase2_ends(model, period / 4)
+    x1_m, x2_m = phase2_ends(forced, period / 4)
     # x2 is taken from its value after the first phase 2, which holds int2's offset at release.
     return {"agree_err_pct": 100 * abs(model_mean - transistor_mean), "model_mean_code_fs": model_mean,
             "first_x1_err_mv": 1e3 * float(np.max(np.abs(x1_m - x1_t))),
@@ -68,12 +85,17 @@ def reset_state(table):
     return tuple(float(sample(table["time"], table[name], [falling[0] - BEFORE_EDGE])[0]) for name in ("x1", "x2"))
 
 
-def model_table(folder, vin, mode, start):
-    """The nominal, noiseless model at this corner from the transistors' reset state, as a table."""
-    out = folder / "dc_model.txt"
+def model_tables(folder, vin, mode, start, forced_codes):
+    """The nominal, noiseless model at this corner from the transistors' reset state, as tables:
+    on its own, and with its DAC driven by forced_codes for the first cycles."""
     parameter_file = nominal_parameters(folder, mode)
-    loop_model.simulate(parameter_file, out, CYCLES, dc=vin, table=True, x1_start=start[0], x2_start=start[1])
-    return read_table(out, ["clk", "rst_n", "code", "vin", "x1", "x2"])
+    codes_file = folder / "dac_codes.txt"
+    codes_file.write_text("".join(f"{code}\n" for code in forced_codes))
+    tables = []
+    for name, extra in (("dc_model.txt", {}), ("dc_model_forced.txt", {"codes": codes_file})):
+        loop_model.simulate(parameter_file, folder / name, CYCLES, dc=vin, table=True, x1_start=start[0], x2_start=start[1], **extra)
+        tables.append(read_table(folder / name, ["clk", "rst_n", "code", "vin", "x1", "x2"]))
+    return tables
 
 
 def main():
@@ -90,8 +112,8 @@ def main():
     try:
         mode = int(float(os.environ["SIGNOFF_MODE"]))
         vin = float(os.environ["SIGNOFF_VIN"])
-        model = model_table(folder / "model", vin, mode, reset_state(transistors))
-        values = agreement(transistors, model, loop_model.PERIOD_NS[mode] * 1e-9)
+        model, forced = model_tables(folder / "model", vin, mode, reset_state(transistors), dac_codes(transistors))
+        values = agreement(transistors, model, forced, loop_model.PERIOD_NS[mode] * 1e-9)
     except (MeasureError, CharacterisationError, loop_model.ModelError, KeyError, OSError, ValueError) as error:
         print(f"Error: dc post, agreement: {error}")
         return 1

@@ -54,13 +54,13 @@ def test_dc_table_reads_as_the_transistor_bench(tmp_path):
 def test_two_percent_coefficient_error_shows_in_the_first_cycles(tmp_path):
     columns = ["clk", "rst_n", "code", "vin", "x1", "x2"]
     reference = read_table(run(tmp_path, ideal_rows(), dc_post.CYCLES, dc=0.5, table=True), columns)
-    # a1 2% high: x1 = 102, 204 mV and x2 = 0, 204 mV, against 100, 200 and 0, 200 mV
+    # a1 2% high: x1 = 102, 204 mV and x2 = 0, 204 mV against 100, 200 and 0, 200 mV
     for rows, x1_mv, x2_mv in ((ideal_rows(gain1=1.02 / 16), 4.0, 4.0), (ideal_rows(gain2=1.02 / 4), 0.0, 4.0)):
         shifted = read_table(run(tmp_path, rows, dc_post.CYCLES, dc=0.5, table=True), columns)
         # As transistors: the outputs a row earlier, so each holds its new value before the edge.
         for name in ("x1", "x2"):
             shifted[name] = np.append(shifted[name][1:], shifted[name][-1])
-        values = dc_post.agreement(shifted, reference, PERIOD_S)
+        values = dc_post.agreement(shifted, reference, reference, PERIOD_S)
         assert values["first_x1_err_mv"] == pytest.approx(x1_mv, abs=0.05)
         assert values["first_x2_err_mv"] == pytest.approx(x2_mv, abs=0.05)
 
@@ -80,6 +80,22 @@ def test_common_mode_moves_the_difference_code_by_whole_steps(tmp_path):
     moving = loop_model.read_codes(run(tmp_path, ideal_rows(), cycles, dc=0.3, cm=0.06, cm_frequency=1e5), cycles)[0]
     assert np.mean(moving[32:]) == pytest.approx(4 + 4 * 0.3, abs=0.1)
     assert not np.array_equal(still, moving)
+
+
+def test_dac_codes_of_the_first_cycles(tmp_path):
+    table = read_table(run(tmp_path, ideal_rows(), dc_post.CYCLES, dc=0.5, table=True), ["clk", "rst_n", "code", "vin", "x1", "x2"])
+    assert list(dc_post.dac_codes(table)) == [4, 4]
+
+
+def test_forced_codes_drive_the_dac(tmp_path):
+    # The loop at +0.5 FS takes codes 4, 4, 6, 6; forced to 5 for three cycles, x1 takes
+    # a1 (u - v) = 0.5 (0.2 - 0.1) = 50 mV a cycle instead.
+    codes_file = tmp_path / "codes.txt"
+    codes_file.write_text("5\n5\n5\n")
+    table = read_table(run(tmp_path, ideal_rows(), dc_post.CYCLES, dc=0.5, table=True, codes=codes_file),
+                       ["clk", "rst_n", "code", "vin", "x1", "x2"])
+    x1, _ = dc_post.phase2_ends(table, PERIOD_S / 4)
+    assert x1[:3] == pytest.approx([0.05, 0.10, 0.15])
 
 
 def test_missing_parameter_fails(tmp_path):
