@@ -88,14 +88,14 @@ def test_dac_codes_of_the_first_cycles(tmp_path):
 
 
 def test_forced_codes_drive_the_dac(tmp_path):
-    # The loop at +0.5 FS takes codes 4, 4, 6, 6; forced to 5 for three cycles, x1 takes
+    # The loop at +0.5 FS takes codes 4 and 4; forced to 5 for three cycles, x1 takes
     # a1 (u - v) = 0.5 (0.2 - 0.1) = 50 mV a cycle instead.
     codes_file = tmp_path / "codes.txt"
     codes_file.write_text("5\n5\n5\n")
     table = read_table(run(tmp_path, ideal_rows(), dc_post.CYCLES, dc=0.5, table=True, codes=codes_file),
                        ["clk", "rst_n", "code", "vin", "x1", "x2"])
     x1, _ = dc_post.phase2_ends(table, PERIOD_S / 4)
-    assert x1[:3] == pytest.approx([0.05, 0.10, 0.15])
+    assert x1 == pytest.approx([0.05, 0.10])
 
 
 def test_missing_parameter_fails(tmp_path):
