@@ -245,7 +245,7 @@ while building and simulating.
    * - R27
      - the model, its fault and the agreement characterisations would not fit in CI's time at the measured costs
      - serious
-     - every addition costed before it joined CI (doc/notes/model-cost.md); the integrators are characterised from one operating point, two AC sweeps and one transient a mode, the model bench searches the thresholds once for both modes, the model-moving fault reruns one nominal run at typical, and the drawn core's configuration runs beside the whole design's
+     - every addition costed before it joined CI (doc/notes/model-cost.md); the integrators are characterised from one operating point, two AC sweeps and one transient a mode, the model bench searches the thresholds once for both modes, the model-moving fault reruns a model run with the DAC as drawn and the other blocks ideal, a few seconds, and the drawn core's configuration runs beside the whole design's
      - the wall time and CPU minutes that .ci/run prints
      - see doc/notes/model-cost.md
    * - R28

@@ -45,6 +45,16 @@ def characterise(header, netlist, folder):
     return result
 
 
+def dac_parameters(header, netlist, folder):
+    """The wide mode's parameter rows with the DAC units and feedback capacitors as the netlist
+    draws them at the run's corner, and every other block ideal: thresholds on their taps, no
+    leak, no settling error, no slewing."""
+    caps = dac_caps(header, netlist, folder)
+    ideal = {"a0_1": 1e9, "a0_2": 1e9, "tau1_ns": 1e-6, "tau2_ns": 1e-6, "sr1_v_ns": 1e6, "sr2_v_ns": 1e6, "swing2_v": 10.0}
+    taps = [0.425 + 0.05 * k for k in range(8)]
+    return {1: (loop_model.parameters(caps, ideal, {"thp": taps, "thn": taps, "taps": taps}, 1), 0.0)}
+
+
 def sndr_run(folder, parameter_file, mode, amplitude_dbfs, noise_volts, seed, cm=0.0):
     """SNDR of one tone, and the share of cycles in which a flash input left its range."""
     out = folder / f"codes_{mode}_{-amplitude_dbfs}{'_cm' if cm else ''}.txt"
@@ -79,12 +89,19 @@ def figures(folder, characterised, seed):
     return values
 
 
-def main():
+def main(arguments):
+    """The model at the run's corner and seed, or with "dac" the model with its DAC as drawn and
+    every other block ideal, whose figures carry a dac_ prefix."""
     try:
+        if arguments not in ([], ["dac"]):
+            raise ValueError("usage: python3 -m scripts.model_bench [dac]")
         folder = Path(os.environ["SIGNOFF_DIR"])
         header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
         seed = NOISE_SEED + int(os.environ.get("SIGNOFF_SEED") or 0)
-        values = figures(folder, characterise(header, netlist, folder), seed)
+        if arguments:
+            values = {f"dac_{name}": value for name, value in figures(folder, dac_parameters(header, netlist, folder), seed).items()}
+        else:
+            values = figures(folder, characterise(header, netlist, folder), seed)
     except (CharacterisationError, loop_model.ModelError, SpectrumError, KeyError, OSError, ValueError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1
@@ -94,4 +111,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

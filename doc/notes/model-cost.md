@@ -21,7 +21,7 @@ The threshold search is the cost. A strobe of the two flashes needs about 600 Ne
 - The model runs in Verilator. Icarus took 100 to 230 us a cycle on the loop, about 60 s of CPU for the 32 tones of a model bench run, and Verilator takes 3 us a cycle.
 - The model bench searches the thresholds once, in the narrow mode, for both modes (scripts/model_bench.py). At typical the narrow mode's thresholds sat 8 to 16 mV above the wide mode's (run model_typ2, which searched both).
 - The searches end in a 4 mV bracket instead of 1 mV, 42 strobes a search instead of 51. Searching the inner taps over +-28 mV instead of +-60 mV would have saved six more, but at fast_hot a mismatch sample's threshold fell by more than 28 mV from tap 7 to tap 6 and its search did not bracket (run model_fh).
-- The planted DAC unit fault reruns one nominal model run at typical (model_sndr_wide_nominal) instead of the twelve mismatch runs of a locked model row.
+- The planted DAC unit fault reruns the model with its DAC as drawn and every other block ideal (bench model_dac, about 6 s) instead of the twelve mismatch runs of a locked model row. A first version reran a full nominal model run at typical, which ran alone at the end of the sign-off's runs and again in the fault check, about 7 minutes of wall time in the clean-clone run of 6d88dfb.
 - The sine bench's comparison with the model, about 130 s of CPU on each of five runs, is left out of CI and listed as open (sine_model in signoff/pending).
 - A search of only the taps near the DC input's fixed point would have cost about half, but the model's start-up visits codes 0 to 8 at +-0.5 FS (x2p from 0.376 to 0.816 V at slow_cold and typical), so every threshold is searched.
 
@@ -34,8 +34,11 @@ The supply bench, which runs the logic as the kit's transistors at about 48 s a 
 | part | runs | CPU |
 |---|---|---|
 | model bench, mismatch samples of the locked rows | 12 | about 33 min |
-| model bench, nominal row at typical | 1 | about 2.7 min |
-| planted DAC unit fault, after the sign-off's runs | 1 | about 2.7 min |
+| model with the drawn DAC, and its planted fault | 2 | about 0.2 min |
 | DC agreement in the dc runs' post script | 15 | about 35 min |
 | supply bench, 8 cycles fewer in each of two runs | 2 | about -13 min |
-| total | | about 60 CPU-min |
+| total | | about 55 CPU-min |
+
+## The clean-clone run of 6d88dfb
+
+`.ci/run` on a clean clone of 6d88dfb with an empty HOME took 6,115 s (101.9 minutes) and 743.2 CPU-min on this machine, and ended SIGNOFF FAIL on the two first-cycles agreement rows at slow_hot, 0 FS, which the next commits mend (scripts/dc_post.py). A whole-circuit cycle cost 12.09 s against 10.45 s in the run of 80be6f3, 16% more for about the same Newton iterations a cycle (752 to 872), so the machine ran slow that day. The dc runs ran in chains of three on a core, each with its post script of about 2.5 minutes, and the last, in the narrow mode, ended 89 minutes into the sign-off; the block benches and the model runs ended 5 minutes later, and the nominal model run and the faults took the last 7.
