@@ -254,3 +254,9 @@ while building and simulating.
      - none; the model's flash inputs sit at VCM plus the row's common-mode signal
      - cm_step and the model's cm rows
      - held
+   * - S6
+     - the results table gave cm_step's 0 codes without its source, 200 ohm and 0.5 pF, which is stiffer than int2 in phase 1
+     - minor
+     - the table and the quantizer's note name the source
+     - model_cm_step (pending)
+     - documents mended

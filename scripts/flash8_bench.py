@@ -16,9 +16,9 @@ WINDOW = 0.02
 # The trials keep reltol 1e-4. On the extracted core at 1e-3 four trials of the comparator at
 # 0.725 V stopped with "timestep too small" and left Q at its metastable operating point.
 REFERENCE_OHMS = 10  # reference buffers, as in the whole-circuit harness
-# The flash input drives eight comparators, so it takes the integrator output's model from
-# benches/quant.sp: 200 ohm with 0.5 pF. Through 200 ohm alone the strobe kick of all eight
-# moves the input by tens of mV at the moment of decision.
+# The flash input drives eight comparators, so it takes benches/quant.sp's source in place of
+# int2: 200 ohm with 0.5 pF, stiffer than int2 in phase 1. Through 200 ohm alone the strobe
+# kick of all eight moves the input by tens of mV at the moment of decision.
 INPUT_CAP = "w=18e-6 l=18e-6"
 PORTS = ("vin refp refn stb " + " ".join(f"tap{k}" for k in range(8)) + " "
          + " ".join(f"q{k}" for k in range(8)) + " vdda vssa vddd vssd")

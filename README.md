@@ -65,7 +65,10 @@ means the transistor netlists from the xschem schematics and the hand-written
 SPICE above them, with estimated wire loads. The flash8 configuration ended
 SIGNOFF PASS. The models configuration ended SIGNOFF OPEN: every run ran
 through and gave its figure, and the only items that failed are the model,
-agreement, logic and flow rows, which `signoff/pending` lists as not built yet.
+agreement, logic and flow rows, which `signoff/pending` then listed as not
+built yet. The model, its bench and the agreement rows are built now (see
+Model below) and CI's sign-off runs them, but this run predates them, so the
+table gives no figure of theirs.
 
 | row | limit | worst figure | where | source |
 |---|---|---|---|---|
@@ -73,8 +76,8 @@ agreement, logic and flow rows, which `signoff/pending` lists as not built yet.
 | sine_narrow | <= 1 %FS | 0.0989 %FS | typ mode=0 | extracted quantizer |
 | dc_mean_wide | <= 1 %FS | 0.2604 %FS | typ mode=1 vin=0.5 | extracted quantizer |
 | dc_mean_narrow | <= 1 %FS | 0.2604 %FS | typ mode=0 vin=-0.5 | extracted quantizer |
-| agree_wide, agree_narrow | <= 0.5 %FS | not measured | | the model is not built yet |
-| cm_step | <= 1 codes | 0 codes at all 24 points | | extracted quantizer |
+| agree_wide, agree_narrow | <= 0.5 %FS | not in this run | | the model, built after this run |
+| cm_step | <= 1 codes | 0 codes at all 24 points | each flash input driven through 200 ohm and 0.5 pF in place of int2 | extracted quantizer |
 | comp_offset_low | <= 4 mV | 2.690 mV | fast_hot mode=1, sigma of 30 samples | extracted |
 | comp_offset_high | <= 4 mV | 2.630 mV | slow_hot mode=1, sigma of 30 samples | extracted |
 | comp_offset_t1 | <= 4 mV | 2.692 mV | fast_hot mode=1, sigma of 30 samples | extracted |
@@ -97,7 +100,7 @@ agreement, logic and flow rows, which `signoff/pending` lists as not built yet.
 | stab_ota1_cm | >= 45 deg | 78.49 deg | slow_cold mode=1 temp=-40 | schematic |
 | stab_ota2_cm | >= 45 deg | 67.23 deg | slow_cold mode=1 temp=-40 | schematic, the extracted quantizer as load |
 | stretch_noise (stretch) | <= 20 uVrms | 22.9 uVrms | slow_hot | schematic |
-| model_*, stretch_sndr_narrow | | not measured | | the model is not built yet |
+| model_*, stretch_sndr_narrow | | not in this run | | the model, built after this run |
 | logic_bench, logic_reset | | not measured | | the logic bench is not built yet |
 | flow_setup, flow_hold, flow_route | | not measured | | the flow is not built yet |
 
@@ -137,7 +140,7 @@ standard cells, and `make layout` writes build/layout/flash8.gds.
 | area | 13,849 um2 |
 | DRC, LVS | clean, match |
 | slowest decision, extracted (flash8_tdec) | 4.042 ns at slow_cold, limit 5 ns |
-| threshold above its tap, extracted, one input for all eight | 0.1 to 24.3 mV over the corners, largest at the top tap |
+| threshold above its tap, extracted, one input for all eight behind 200 ohm and 0.5 pF | 0.1 to 24.3 mV over the corners, largest at the top tap |
 | tap error of the drawn ladder | below 0.001 mV |
 | layout fault (an open tap) | caught by LVS |
 
