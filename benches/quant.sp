@@ -33,8 +33,8 @@ xclk clk p1 p1b p1a p1ab p2 p2b p2a p2ab stb vddd 0 clkgen
 
 * INPUT
 * Each flash input is driven through 200 ohm with 0.5 pF in place of int2, a stiffer source
-* than int2 in phase 1 (doc/notes/model-threshold_source.md). Each flash input takes the
-* strobe kick of eight comparators, and the code depends on that source.
+* than int2 in phase 1 (doc/notes/model-threshold_source.md). It takes the strobe kick of
+* eight comparators, and the code depends on that source.
 * The common mode steps by +100 mV in the phase 2 before strobe 2, back before strobe 4,
 * and by -100 mV before strobe 5, each with a 2 ns edge.
 VCM cm 0 pwl(0 0.6 {rise} 0.6 {rise + 2n} 0.7 {back} 0.7 {back + 2n} 0.6 {fall} 0.6 {fall + 2n} 0.5)

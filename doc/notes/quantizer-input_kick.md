@@ -10,4 +10,4 @@ Each flash input drives the gates of eight comparators, six of them NMOS. When t
 
 ## Fix
 
-None in the comparator yet. The bench drives each flash input through 200 ohm with a 0.5 pF cap_cmim in place of int2, and says so. That source is stiffer than int2 in phase 1, whose output impedance doc/notes/model-threshold_source.md fits as 581 ohm in series with 7.5 uH, in parallel with 1.93 kohm and 0.26 pF (typical, wide mode). Behind that impedance the thresholds at typical sit 18 to 84 mV above their taps in the wide mode and 26 to 100 mV in the narrow mode, against 4.0 to 24.3 mV behind this bench's source in the wide mode (run model_typ2 and the earlier searches in that note), so the margin that this bench shows is not the margin that int2 leaves. The margin depends on that node. The whole-circuit benches, where int2 drives the quantizer, are the real test, and a smaller NMOS input pair (less charge, more offset) is the change to try if they show flash errors.
+None in the comparator yet. The bench drives each flash input through 200 ohm with a 0.5 pF cap_cmim in place of int2, and says so. That source is stiffer than int2 in phase 1: behind int2's fitted phase-1 impedance the thresholds sit several times further above their taps than behind this source (doc/notes/model-threshold_source.md gives the fit and both sets of thresholds), so the margin that this bench shows is not the margin that int2 leaves. The whole-circuit benches, where int2 drives the quantizer, are the real test, and a smaller NMOS input pair (less charge, more offset) is the change to try if they show flash errors.
