@@ -88,6 +88,13 @@ build/layout/flash8_merged.spice: build/layout/flash8.gds scripts/merge_fingers.
 layout-plot: build/layout/flash8.gds
 	klayout -zz -r layout/plot.py -rd gds=$< -rd png=doc/flash8_layout.png
 
+# FLOW
+# The flow folder holds the flow's configuration, so the target is phony.
+.PHONY: flow
+
+flow:
+	python3 -m scripts.flow build/flow
+
 # CHECKS
 test: $(VENV)/installed model
 	python3 -m pytest -q tests

@@ -64,14 +64,15 @@ while building and simulating.
      - the registers clock on CLK, which leads the strobe by at least 1 ns
        through clkgen, and the flow takes 0.1 ns as minimum input delay
      - clkgen bench (``p1_delay_ns``), comp bench fastest decision, flow_hold
-     - clkgen and comp covered, flow waits
+     - covered
    * - R6
      - an XOR LFSR cleared by reset stays at zero, so the requantizer runs
        without dither and the common-mode loss rises by 0.2 to 0.9 dB
      - minor
      - reset loads a non-zero seed (0xACE1)
-     - logic bench checks that the dither bit toggles after reset
-     - seed in RTL, bench waits
+     - logic bench checks that the LFSR never holds zero and that the dither
+       bit toggles within 16 cycles of each reset release
+     - covered
    * - R7
      - one cycle of misalignment in the sine row costs far more than an aligned
        record, and the latency is more than the two cycles of STF
@@ -126,8 +127,9 @@ while building and simulating.
        phase 2, and held until the next falling edge; acc and the LFSR stay on
        the rising edge, and DOUT loads from the held code
      - the sine and DC rows on transistors with the logic in the loop; the
-       logic bench will check that the DAC code only moves on falling edges
-     - fixed in RTL, logic bench waits
+       logic bench fails any move of the DAC thermometer off a falling edge,
+       and its planted fault (the register on the rising edge) must fail it
+     - covered
    * - R12
      - the noise bench estimated 102 uVrms in band at typical (wide) and 356 to 637 uVrms at the hot corners, against the 35 uVrms that 72 dB needs with 300 fF DAC mismatch
      - serious
@@ -193,7 +195,7 @@ while building and simulating.
      - minor
      - maximum input delay of clkgen's slow-corner strobe delay plus 5.5 ns, minimum 0.1 ns
      - flow_setup and flow_hold
-     - waits for the flow
+     - covered
    * - R23
      - the startup row looks at the common mode only, so an OTA left open-loop passes
      - minor
