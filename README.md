@@ -157,6 +157,7 @@ environment in build/venv.
 bash .ci/run                       # install, build, test, sign off (the CI job)
 make test                          # the project's own tests
 make all sine-plot                 # the whole circuit at typical, with a plot of code against input
+make flow                          # the logic through the OpenROAD flow, into build/flow
 ```
 
 `signoff` is a tool that the project needs (`signoff help`). It judges the
@@ -193,6 +194,45 @@ comparators share and int2 restores it over about 13 ns
 (doc/notes/model-threshold_source.md). The cost of each part is in
 doc/notes/model-cost.md.
 
+## Logic
+
+`benches/logic_bench.sv` runs the ideal real-number loop around
+`rtl/dcmr.sv` in Icarus for 6,784 cycles: 13 DC levels, a -1 dBFS sine, a
+-3 dBFS sine with a 100 mV common mode and a second reset asserted in phase 2,
+with a wrong bit held in one or both flashes in about one cycle in eight. It
+checks every cycle against its own count: each flash's ones count, the
+difference, the requantized code (y_d + s)/2, the running sum of the rounding
+steps staying in {-1, 0, 1} and equal to acc, a non-zero LFSR, a dither bit
+that toggles within 16 cycles of each reset release, a valid DAC thermometer
+that moves only on falling CLK edges, and DOUT one rising edge after the held
+code. It counts as failures the difference codes, bubbles, accumulator and
+dither states it did not reach, and names each failed check with its time.
+`benches/logic_reset.sv` starts with the clock, reset and flash inputs
+unknown, asserts reset, and counts the output bits that are unknown at any
+output change or edge after that. `scripts/logic_bench.py` compiles both from
+the sources and prints logic.failures and logic.reset_unknown. The planted
+logic fault registers the DAC code on the rising edge
+(tests/faults/dcmr_dac_rising_edge.patch). A reset left out of acc alone is
+seen by the logic bench but not by the reset test, because the requantizer's
+branches read an unknown acc bit as false.
+
+`flow/` takes `rtl/dcmr.sv` through the kit's OpenROAD flow scripts on
+ihp-sg13g2 (`make flow`, or the flow bench in sign-off): synthesis, a
+141 by 147 um die, the clock tree, placement, fill cells and detailed routing,
+with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners. Its
+timing script loads one corner at a time, extracts the routed wires with the
+kit flow's one rules file, and reports setup at the slow corner and hold at
+the fast one, with delays derated by 5% in the constraints. The constraints
+are:
+
+| port | constraint | reason |
+|---|---|---|
+| CLK | 81.38 ns | the wide mode; the narrow mode has four times every window |
+| flash_p, flash_n | input delay 8.77 ns maximum, 0.1 ns minimum | clkgen's strobe delay at slow_cold (3.27 ns) plus 5 ns of decision and 0.5 ns of SR latch; the latches may move as early as 0.1 ns |
+| dac_therm | at the port 1.77 ns after the falling edge | phase 2 opens 3.27 ns or more after the falling edge, less the DAC gate's 1.5 ns |
+| dout | by the next falling edge | the benches read DOUT in mid-cycle |
+| rst_n | 10 ns maximum, no hold check | released at no fixed phase of CLK |
+
 ## Layout of the project
 
 | path | content |
@@ -202,7 +242,8 @@ doc/notes/model-cost.md.
 | rtl/dcmr.sv | ones counts, difference, dithered requantizer, LFSR, DAC code, DOUT |
 | model/*.sv | the real-number loop around rtl/dcmr.sv and its bench, built by Verilator |
 | layout/ | the Magic script of flash8 and its KLayout helpers |
-| benches/ | ngspice decks for signoff, with the d_cosim harness of the logic |
+| flow/ | the OpenROAD flow configuration, constraints and timing script of the logic |
+| benches/ | ngspice decks for signoff, with the d_cosim harness of the logic, and the logic's SystemVerilog benches |
 | scripts/ | measurement code in Python, tested under tests/ |
 | tests/ | tests of the scripts, their cases, and the planted faults |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
