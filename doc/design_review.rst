@@ -230,8 +230,10 @@ while building and simulating.
      - OTA2's holding phase was checked with STB low, so the decided comparators' 0.9 pF on each x2 side was missing from its load, and a quick run with STB high gave no usable phase-1 margin
      - serious
      - a phase-1 case with STB high and the latches decided, the worse of both states reported, and OTA2 compensated for that load if it misses
-     - stab_ota2 and stab_ota2_cm with that case
-     - open, listed as stab_decided: the stab bench still holds the quantizer with STB low
+     - stab_ota2 and stab_ota2_cm with that case, which binds the differential
+       margin everywhere: 60.82 degrees at fast_hot, narrow, -40 C, so OTA2's
+       compensation is unchanged (doc/notes/integrator-int2_decided_load.md)
+     - covered
    * - R25
      - the model would take its thresholds from the comparator bench, whose isolated 200 ohm inputs see the least kick, so the top taps would read 20 to 27 mV low and the common-mode loss near full scale would be understated
      - serious
