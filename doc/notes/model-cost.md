@@ -42,3 +42,16 @@ The supply bench, which runs the logic as the kit's transistors at about 48 s a 
 ## The clean-clone run of 6d88dfb
 
 `.ci/run` on a clean clone of 6d88dfb with an empty HOME took 6,115 s (101.9 minutes) and 743.2 CPU-min on this machine, and ended SIGNOFF FAIL on the two first-cycles agreement rows at slow_hot, 0 FS, which the next commits mend (scripts/dc_post.py). A whole-circuit cycle cost 12.09 s against 10.45 s in the run of 80be6f3, 16% more for about the same Newton iterations a cycle (752 to 872), so the machine ran slow that day. The dc runs ran in chains of three on a core, each with its post script of about 2.5 minutes, and the last, in the narrow mode, ended 89 minutes into the sign-off; the block benches and the model runs ended 5 minutes later, and the nominal model run and the faults took the last 7.
+
+## The logic, the flow and the decided comparators
+
+Each part below was timed alone (`/usr/bin/time` of one `signoff sim` or of the script, on this machine, before it joined CI).
+
+| part | runs in a sign-off | CPU |
+|---|---|---|
+| logic bench and reset test under Icarus (scripts/logic_bench.py) | 1, and 1 for its planted fault | 2.4 s a run |
+| flow to detailed routing and two timing sessions (scripts/flow.py, 3 cores) | 1 | 72 s (54 s wall) |
+| stab bench with the decided case of OTA2, 16 runs | 16, and 4 for its planted fault | 204 s against 261 s before, with 8,174 Newton iterations against 18,540 |
+| total | | about 1 CPU-min more, less the stab bench's 1 |
+
+The flow runs with the whole-circuit runs at the start of the sign-off, so it adds no wall time unless cores are idle then.
