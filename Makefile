@@ -9,7 +9,7 @@ STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 LIBERTY := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 RTL := rtl/dcmr.sv
 
-.PHONY: all netlists logic model layout extraction layout-plot test signoff sine-plot clean
+.PHONY: all netlists logic model layout extraction layout-plot test signoff sine-plot datasheet clean
 
 # The Python packages live in build/venv, which every target that runs a script puts first on the path.
 VENV := build/venv
@@ -94,6 +94,16 @@ layout-plot: build/layout/flash8.gds
 
 flow:
 	python3 -m scripts.flow build/flow
+
+# DATASHEET
+# The table and plots from the last sign-off in build/signoff; RUN names it in the datasheet.
+# RUN is read from the environment that make gives the recipe, so that quotes and
+# backquotes in it stay text.
+datasheet: $(VENV)/installed model
+	@test -n "$$RUN" || { echo "make datasheet RUN=\"the run that build/signoff holds\""; exit 1; }
+	python3 -m scripts.datasheet_table doc/datasheet.md "$$RUN" signoff/inuflashmod.toml build/signoff/inuflashmod/spec signoff/flash8.toml build/signoff/flash8/spec
+	python3 -m scripts.plot_datasheet build/signoff/inuflashmod/spec doc build/datasheet
+	python3 -m scripts.plot_sine build/signoff/inuflashmod/spec/sine/typ_mode_1/sine.txt doc/sine_typ_wide.png
 
 # CHECKS
 test: $(VENV)/installed model

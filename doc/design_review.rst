@@ -115,8 +115,9 @@ while building and simulating.
      - minor
      - row (7) is taken at the reference paper's -6 dBFS tone; the datasheet
        plots the loss against amplitude
-     - model rows and the datasheet curve
-     - waits for the model
+     - model rows and the datasheet curve of the loss against amplitude, under
+       0.9 dB from -20 to -1 dBFS at typical in both modes
+     - covered
    * - S1
      - requantizer and DAC code: with an odd difference and acc = 0, the rising
        CLK edge that ends phase 2 also moves acc, so the combinational DAC code

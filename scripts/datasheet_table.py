@@ -22,6 +22,8 @@ SOURCES = {
     "flow": "routed logic",
 }
 SCHEMATIC = "schematic"
+# The DC bench's post script also runs the model, and these figures compare the two
+AGREEMENT = ("dc.agree_err_pct", "dc.first_x1_err_mv", "dc.first_x2_err_mv")
 
 
 class TableError(Exception):
@@ -41,6 +43,11 @@ def rows_of(config):
     return rows + data.get("spec", [])
 
 
+def cells_of(line):
+    """The cells of a table line, with the escaped bars inside a cell restored."""
+    return [cell.strip().replace("\\|", "|") for cell in re.split(r"(?<!\\)\|", line.strip()[1:-1])]
+
+
 def read_table(path):
     """The rows of signoff's table.md as dictionaries of its columns."""
     try:
@@ -49,13 +56,13 @@ def read_table(path):
         raise TableError(str(error)) from None
     if len(lines) < 3:
         raise TableError(f"{path}: no rows")
-    header = [cell.strip() for cell in lines[0].strip("|").split("|")]
+    header = cells_of(lines[0])
     needed = ["Row", "Limit", "Worst", "Unit", "Where", "Status"]
     if any(name not in header for name in needed):
         raise TableError(f"{path}: the header {header} lacks one of {needed}")
     table = []
     for line in lines[2:]:
-        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        cells = cells_of(line)
         if len(cells) != len(header):
             raise TableError(f"{path}: {len(cells)} cells in {line!r}, not {len(header)}")
         table.append(dict(zip(header, cells)))
@@ -63,6 +70,8 @@ def read_table(path):
 
 
 def source(row):
+    if row["figure"] in AGREEMENT:
+        return "model against transistors, extracted quantizer"
     bench = row["figure"].split(".")[0]
     return SOURCES.get(bench, SCHEMATIC)
 

@@ -132,7 +132,7 @@ def plot_common_mode(spec, target, folder):
     axis.set_ylabel("SNDR lost to 100 mV CM, dB")
     axis.set_title(f"model, {run}, mean of {CM_SEEDS} noise seeds", fontsize=9)
     axis.grid(alpha=0.3)
-    axis.legend(fontsize=8, loc="upper left")
+    axis.legend(fontsize=8, loc="upper right")
     figure.tight_layout()
     figure.savefig(target)
     plt.close(figure)
@@ -153,7 +153,7 @@ def measured(folder, name):
 
 
 def run_folder(spec, bench, mode):
-    found = sorted(path for path in (spec / bench).glob("typ*") if f"mode={mode}" in path.name)
+    found = sorted(path for path in (spec / bench).glob("typ*") if re.search(rf"_mode_{mode}(_|$)", path.name))
     if len(found) != 1:
         raise DatasheetError(f"{len(found)} {bench} runs at typ, mode={mode}, under {spec / bench}")
     return found[0]

@@ -15,7 +15,9 @@ def test_rows_follow_signoff_table_with_their_source():
     assert table[2] == "| model_sndr_wide | at least 72 | 77.225 | dB | typ sample 2 | model | met |"
     assert table[3].startswith("| stretch_sndr_narrow (stretch) | at least 80 | 77.505 | dB | slow_hot sample 1 | model | missed")
     assert table[4] == "| idd_wide | at most 1000 | 677.4 | uA | typ mode=1 | transistors, extracted quantizer, logic as cells | met |"
-    assert len(table) == 5
+    assert table[5] == "| dc_mean_wide | at most 1 | 0.2604 | %FS | typ mode=1 vin=0.5 | transistors, extracted quantizer | met |"
+    assert table[6] == "| agree_wide | at most 0.5 | 0.26042 | %FS | typ mode=1 vin=-0.5 | model against transistors, extracted quantizer | met |"
+    assert len(table) == 7
 
 
 def test_unknown_row_fails(tmp_path):

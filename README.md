@@ -49,67 +49,19 @@ later.
 ![sine bench at typical](doc/sine_typ_wide.png)
 
 The plot is the sine bench at typical in the wide mode from the clean-clone
-sign-off of commit 80be6f3 below (0.1236 %FS), drawn by `scripts/plot_sine.py`.
+sign-off of commit 93ff1f7 (0.1236 %FS), drawn by `scripts/plot_sine.py`.
 
 ## Results
 
-The figures come from `bash .ci/run` on a clean clone of commit 80be6f3 with
-an empty HOME (spec/values.csv of each sign-off). Each is the worst over the
-corners, modes and inputs that its row names. "extracted quantizer" means the
-whole circuit on transistors with both flashes as the drawn core's extraction
-(`make extraction`: Magic's netlist with each transistor's fingers as one
-device, doc/notes/flash8-merged_extraction.md) and every other block from its
-schematic; signoff's own table calls these runs "schematic", since they hold
-schematic cells. "extracted" means the drawn flash8 core alone; "schematic"
-means the transistor netlists from the xschem schematics and the hand-written
-SPICE above them, with estimated wire loads. The flash8 configuration ended
-SIGNOFF PASS. The models configuration ended SIGNOFF OPEN: every run ran
-through and gave its figure, and the only items that failed are the model,
-agreement, logic and flow rows, which `signoff/pending` then listed as not
-built yet. The model, its bench and the agreement rows are built now (see
-Model below) and CI's sign-off runs them, but this run predates them, so the
-table gives no figure of theirs.
-
-| row | limit | worst figure | where | source |
-|---|---|---|---|---|
-| sine_wide | <= 1 %FS | 0.1476 %FS | slow_cold mode=1 | extracted quantizer |
-| sine_narrow | <= 1 %FS | 0.0989 %FS | typ mode=0 | extracted quantizer |
-| dc_mean_wide | <= 1 %FS | 0.2604 %FS | typ mode=1 vin=0.5 | extracted quantizer |
-| dc_mean_narrow | <= 1 %FS | 0.2604 %FS | typ mode=0 vin=-0.5 | extracted quantizer |
-| agree_wide, agree_narrow | <= 0.5 %FS | not in this run | | the model, built after this run |
-| cm_step | <= 1 codes | 0 codes at all 24 points | each flash input driven through 200 ohm and 0.5 pF in place of int2 | extracted quantizer |
-| comp_offset_low | <= 4 mV | 2.690 mV | fast_hot mode=1, sigma of 30 samples | extracted |
-| comp_offset_high | <= 4 mV | 2.630 mV | slow_hot mode=1, sigma of 30 samples | extracted |
-| comp_offset_t1 | <= 4 mV | 2.692 mV | fast_hot mode=1, sigma of 30 samples | extracted |
-| comp_offset_t2 | <= 4 mV | 2.049 mV | typ mode=1, sigma of 30 samples | extracted |
-| comp_tdec_low | <= 5 ns | 3.760 ns | slow_hot mode=0 | extracted |
-| comp_tdec_high | <= 5 ns | 2.727 ns | slow_hot mode=0 | extracted |
-| comp_tdec_t1 | <= 5 ns | 4.062 ns | slow_cold mode=0 | extracted |
-| comp_tdec_t2 | <= 5 ns | 2.860 ns | slow_hot mode=0 | extracted |
-| flash8_tdec | <= 5 ns | 4.042 ns | slow_cold mode=0 | extracted |
-| settle_int1_wide | <= 35 ns | 31.36 ns | slow_cold mode=1 | schematic |
-| settle_int2_wide | <= 35 ns | 27.36 ns | slow_cold mode=1 | schematic, the extracted quantizer as load |
-| settle_int1_narrow | <= 140 ns | 87.15 ns | slow_hot mode=0 | schematic |
-| settle_int2_narrow | <= 140 ns | 50.10 ns | slow_hot mode=0 | schematic, the extracted quantizer as load |
-| idd_wide | <= 1000 uA | 676.6 uA | typ mode=1 | extracted quantizer, logic as transistors |
-| idd_narrow | <= 350 uA | 184.9 uA | typ mode=0 | extracted quantizer, logic as transistors |
-| startup | <= 50 mV | 28.22 mV | slow_cold mode=1 | schematic (the integrators and their support blocks) |
-| startup_reset_diff (project) | <= 10 mV | 0.0035 mV | slow_cold mode=1 | schematic |
-| stab_ota1 | >= 60 deg | 67.7 deg | fast_hot mode=0 temp=105 | schematic |
-| stab_ota2 | >= 60 deg | 69.71 deg | fast_hot mode=0 temp=-40 | schematic, the extracted quantizer as load |
-| stab_ota1_cm | >= 45 deg | 78.49 deg | slow_cold mode=1 temp=-40 | schematic |
-| stab_ota2_cm | >= 45 deg | 67.23 deg | slow_cold mode=1 temp=-40 | schematic, the extracted quantizer as load |
-| stretch_noise (stretch) | <= 20 uVrms | 22.9 uVrms | slow_hot | schematic |
-| model_*, stretch_sndr_narrow | | not in this run | | the model, built after this run |
-| logic_bench, logic_reset | | not measured | | the logic bench is not built yet |
-| flow_setup, flow_hold, flow_route | | not measured | | the flow is not built yet |
-
-The SNDR rows need at most 35 uVrms of circuit noise in band with 300 fF of
-DAC mismatch. The noise bench's worst estimate is the 22.9 uVrms above, which
-misses only the stretch goal. The project's own rows for clkgen, bias and the
-DAC unit are in `signoff/benches/support.toml`, and all of them were met in the
-same run, the closest being clkgen_gap_min at 1.115 ns (at least 1.0,
-fast_hot) and clkgen_idd_wide at 48.27 uA (at most 50, typical).
+The clean-clone run of `bash .ci/run` at commit 93ff1f7, with an empty HOME,
+ended SIGNOFF PASS for both configurations: all 56 rows of the whole design and
+its three planted faults, and the drawn core's decision-time row in both
+modes, its DRC, LVS and layout fault. Its wall time was 3,151 s on this 8-core machine. The datasheet
+(doc/datasheet.md) gives every row with its worst figure, corner and what it
+was simulated on, written from that run's tables, with the main curves. The
+two stretch goals were missed in the same run: 77.17 dB of model SNDR in the
+narrow mode against 80 (slow_hot), and 22.9 uVrms of in-band noise against 20
+(slow_hot, an estimate from `.noise`).
 
 Rows (1) to (3) run on the drawn core. The whole-circuit runs take its
 extraction with each transistor's fingers written as one device, which draws
@@ -118,7 +70,7 @@ the same supply charge as Magic's netlist to 0.03% at the schematic's cost
 core's shared input into one input a comparator, so its eight searches still
 run side by side; through the same bench the schematic flash8 gives the
 schematic comparators' figures to the last digit (runs s28/comp_fh_sch and
-s27/comp). The comparator offset figures above are sigmas of 30 samples, and
+s27/comp). The comparator offset figures are sigmas of 30 samples, and
 the drawn core draws its mismatch on another device order than the schematic,
 so they are another estimate, not a change of the design (3.695 mV at the
 lowest tap on the schematic at fast_hot in the last sign-off of the schematic,
@@ -158,6 +110,7 @@ bash .ci/run                       # install, build, test, sign off (the CI job)
 make test                          # the project's own tests
 make all sine-plot                 # the whole circuit at typical, with a plot of code against input
 make flow                          # the logic through the OpenROAD flow, into build/flow
+make datasheet RUN="..."           # the datasheet's table and plots from the sign-off in build/signoff, named RUN
 ```
 
 `signoff` is a tool that the project needs (`signoff help`). It judges the
@@ -247,28 +200,30 @@ are:
 | scripts/ | measurement code in Python, tested under tests/ |
 | tests/ | tests of the scripts, their cases, and the planted faults |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
-| doc/ | design review table and design notes |
+| doc/ | datasheet and its plots, design review table and design notes |
 
 ## Simulation cost
 
 The whole circuit holds 877 transistors, each a PSP model through OSDI, and a
-cycle needs about 800 Newton iterations. In the clean-clone run above a
-whole-circuit cycle cost 10.45 s of CPU on average (496.8 CPU-min over 2,854
+cycle needs about 800 Newton iterations. In the clean-clone run of 93ff1f7 a
+whole-circuit cycle cost 6.56 s of CPU on average (310.3 CPU-min over 2,838
 cycles), printed by `python3 -m scripts.sim_cost`:
 
 | bench | corner | mode | s a cycle |
 |---|---|---|---|
-| sine | typ, slow_cold, slow_hot, fast_hot | wide | 9.76, 10.61, 9.97, 9.85 |
-| sine | typ | narrow | 10.25 |
-| dc | typ, slow_cold, slow_hot, fast_hot | wide | 9.3 to 9.9, 10.7 to 10.8, 9.6 to 9.8, 8.9 to 9.1 |
-| dc | typ | narrow | 8.6 to 9.8 |
-| idd, logic as transistors | typ | wide, narrow | 46.5, 49.6 |
+| sine | typ, slow_cold, slow_hot, fast_hot | wide | 7.13, 7.44, 6.77, 7.25 |
+| sine | typ | narrow | 7.27 |
+| dc | typ, slow_cold, slow_hot, fast_hot | wide | 5.73 to 7.31, 5.62 to 5.99, 5.54 to 5.83, 5.23 to 5.39 |
+| dc | typ | narrow | 5.35 to 5.87 |
+| idd, logic as transistors | typ | wide, narrow | 39.99, 41.81 |
 
-The whole `.ci/run` took 654.8 CPU-min and 96 minutes on this 8-core machine,
-against the 180 CPU-min that would let a 2-core machine land it within CI's
-120 minutes. The options, breakpoints, compiled models and circuit subsets
-that were tried for the whole circuit are in doc/notes/core-simulation_time.md,
-and the block benches' cuts in doc/notes/integrator-bench_cost.md and
-doc/notes/comp-bench_cost.md; the gap stays open as ci_budget in
-`signoff/pending`.
-
+The whole `.ci/run` took 401.2 CPU-min and 3,151 s (52.5 minutes) on this
+8-core machine. The same work has cost 10.45 to 12.09 s a whole-circuit cycle
+on slower days for the same Newton iterations a cycle, which would put the run
+near 95 minutes, and it stays far above the 180 CPU-min that would let a 2-core
+machine land it within CI's 120 minutes. The options, breakpoints, compiled
+models and circuit subsets that were tried for the whole circuit are in
+doc/notes/core-simulation_time.md, the block benches' cuts in
+doc/notes/integrator-bench_cost.md and doc/notes/comp-bench_cost.md, and the
+model's, the logic's and the flow's costs in doc/notes/model-cost.md; the gap
+stays open as ci_budget in `signoff/pending`.
