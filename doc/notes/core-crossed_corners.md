@@ -43,3 +43,17 @@ Every row that the benches print was met at every crossing, except the clock gen
 - ff at 1.32 V and -40 C is the fast extreme of the clock generator. Its delay-cell feedback first gave a 0.818 ns gap there (doc/notes/clkgen-fast_cold_gap.md), and the RC feedback now gives 1.096 ns. The early end of P1A is 3 ps above its row there.
 - The startup and settle runs were taken before that comparator change. In both the quantizer only loads x2.
 - The offset rows' mismatch samples were not run at the crossings.
+
+## OTA2 with the comparators decided
+
+The stab bench's third case, OTA2 holding in phase 1 with the comparators strobed and decided (doc/notes/integrator-int2_decided_load.md), came after the runs above, so the stab bench was run again at the crossings with the same scratch configuration (run s31/crossed/stab, both modes at -40 and 105 C). Every stab row was met. The decided case binds stab_ota2 at each crossing, and its worst is ff_high_cold, narrow, -40 C, where the bench reads the same as fast_hot, since the rows set the temperature:
+
+| crossing | stab_ota2, worst | stab_ota2_cm, worst |
+|---|---|---|
+| ff_high_cold | 60.82 deg, narrow, -40 C | 71.98 deg, wide, -40 C |
+| ff_low_hot | 62.57 deg, narrow, -40 C | 73.55 deg, wide, -40 C |
+| sf_cold | 63.34 deg, narrow, -40 C | 69.87 deg, wide, -40 C |
+| fs_cold | 64.44 deg, narrow, -40 C | 69.91 deg, wide, -40 C |
+| ss_cold_fastrc | 66.41 deg, narrow, -40 C | 73.58 deg, wide, -40 C |
+
+stab_ota1 and stab_ota1_cm kept their figures above (63.84 and 78.72 degrees).
