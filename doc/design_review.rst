@@ -116,7 +116,8 @@ while building and simulating.
      - row (7) is taken at the reference paper's -6 dBFS tone; the datasheet
        plots the loss against amplitude
      - model rows and the datasheet curve of the loss against amplitude, under
-       0.9 dB from -20 to -1 dBFS at typical in both modes
+       0.9 dB from -20 to -1 dBFS with the tone near a seventh of the band, at
+       typical in both modes
      - covered
    * - S1
      - requantizer and DAC code: with an odd difference and acc = 0, the rising

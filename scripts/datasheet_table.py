@@ -12,7 +12,7 @@ END = "<!-- end of rows -->"
 SOURCES = {
     "sine": "transistors, extracted quantizer",
     "dc": "transistors, extracted quantizer",
-    "quant": "transistors, extracted quantizer",
+    "quant": "extracted quantizer, each flash input through 200 ohm and 0.5 pF in place of int2",
     "idd": "transistors, extracted quantizer, logic as cells",
     "comp": "extracted",
     "flash8": "extracted",

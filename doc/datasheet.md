@@ -83,8 +83,12 @@ that it names. "transistors, extracted quantizer" means the whole modulator on
 transistors with both flashes as the extraction of the drawn core and every
 other block from its schematic; "extracted" means the drawn core alone; the
 model is the real-number loop around the RTL, with every block characterised
-on transistors at the same corner and sample. The SNDR and common-mode rows are
-judged on the model. The noise row is an estimate from `.noise`, since ngspice
+on transistors at the same corner and sample. The cm_step row drives each flash
+input of the extracted quantizer through 200 ohm and 0.5 pF in place of int2, a
+source stiffer than int2 in phase 1, so the row's margin is not the margin that
+int2 leaves. The SNDR and common-mode rows are judged on the model with one
+tone near a seventh of the band, 12.75 kHz in the wide mode and 3.19 kHz in the
+narrow mode. The noise row is an estimate from `.noise`, since ngspice
 has no periodic noise analysis. The rows with least margin are stab_ota2, where
 OTA2 holds x2 in phase 1 with the comparators strobed and decided (60.82
 against 60 degrees, doc/notes/integrator-int2_decided_load.md), the routed
@@ -116,7 +120,7 @@ From the clean-clone sign-off of commit 93ff1f7 (`bash .ci/run` with an empty HO
 | model_cm_narrow | at most 1 | 0.12606 | dB | slow_hot sample 3 | model | met |
 | stretch_sndr_narrow (stretch) | at least 80 | 77.165 | dB | slow_hot sample 2 | model | missed (stretch) |
 | stretch_noise (stretch) | at most 20 | 22.904 | uVrms | slow_hot | schematic | missed (stretch) |
-| cm_step | at most 1 | 0 | codes | typ mode=0 vin=-0.5 | transistors, extracted quantizer | met |
+| cm_step | at most 1 | 0 | codes | typ mode=0 vin=-0.5 | extracted quantizer, each flash input through 200 ohm and 0.5 pF in place of int2 | met |
 | settle_int1_wide | at most 35 | 31.357 | ns | slow_cold mode=1 | schematic | met |
 | settle_int2_wide | at most 35 | 27.364 | ns | slow_cold mode=1 | schematic | met |
 | settle_int1_narrow | at most 140 | 87.152 | ns | slow_hot mode=0 | schematic | met |
@@ -184,8 +188,13 @@ SNDR lost to a 100 mV, 1 kHz common mode at the flash inputs, against the
 tone's amplitude, on the model with the typical corner's first sample. The
 locked row takes the loss at -6 dBFS. Each point is the mean of four pairs of
 runs with and without the common mode, each pair on one noise seed, because a
-single pair scatters by about half a dB. The loss stays under 0.9 dB from -20
-to -1 dBFS. A loop with the thresholds on their taps lost up to 2.5 dB at
+single pair scatters by about half a dB. The tone is the model rows' one, near
+a seventh of the band: 12.75 kHz in the wide mode and 3.19 kHz in the narrow
+mode. At this tone the loss stays under 0.9 dB from -20 to -1 dBFS. The loss
+rises with the tone's frequency, because the loop shapes the error of a flash
+clipped by the common mode by (1 - z^-1)^2, which suppresses it less higher in
+the band; for tones higher in the band it can exceed the specification's 1 dB
+at -6 dBFS. A loop with the thresholds on their taps lost up to 2.5 dB at
 -3 dBFS in the plan's numpy model; the model's thresholds sit 18 to 100 mV
 above their taps, as the strobe's kick leaves them in operation, and this
 curve has not been taken apart further.
