@@ -83,13 +83,12 @@ that it names. "transistors, extracted quantizer" means the whole modulator on
 transistors with both flashes as the extraction of the drawn core and every
 other block from its schematic; "extracted" means the drawn core alone; the
 model is the real-number loop around the RTL, with every block characterised
-on transistors at the same corner and sample. The cm_step row drives each flash
-input of the extracted quantizer through 200 ohm and 0.5 pF in place of int2, a
-source stiffer than int2 in phase 1, so the row's margin is not the margin that
-int2 leaves. The SNDR and common-mode rows are judged on the model with one
-tone near a seventh of the band, 12.75 kHz in the wide mode and 3.19 kHz in the
-narrow mode. The noise row is an estimate from `.noise`, since ngspice
-has no periodic noise analysis. The rows with least margin are stab_ota2, where
+on transistors at the same corner and sample. The cm_step row's source is
+stiffer than int2 in phase 1, so its margin is not the margin that int2 leaves.
+The SNDR and common-mode rows are judged on the model with one tone near a
+seventh of the band, 12.75 kHz in the wide mode and 3.19 kHz in the narrow
+mode. The noise row is an estimate from `.noise`, since ngspice has no periodic
+noise analysis. The rows with least margin are stab_ota2, where
 OTA2 holds x2 in phase 1 with the comparators strobed and decided (60.82
 against 60 degrees, doc/notes/integrator-int2_decided_load.md), the routed
 logic's hold slack (0.11 ns), and the clock generator's smallest gap (1.115
